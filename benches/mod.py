@@ -1,0 +1,23 @@
+"""Whole modulator at -40 and 125 C, side by side, at the corner's process and supply."""
+
+import spicerun
+
+TEMPERATURES = {"cold": -40, "hot": 125}
+
+
+def measure():
+    body = spicerun.deck_body(spicerun.ROOT / "benches" / "conv.sp")
+    decks = [spicerun.write_deck(f"mod_{name}", body, temp=temp) for name, temp in TEMPERATURES.items()]
+    results = spicerun.run_all(decks, minutes=10)
+
+    mu = {}
+    for (name, temp), deck, (values, failed) in zip(TEMPERATURES.items(), decks, results):
+        mu[name] = spicerun.need(values, failed, "mu", deck.name)
+        print(f"mu_{name} = {mu[name]:.5f}")
+        print(f"input_cm_{name}_v = {spicerun.need(values, failed, 'input_cm_v', deck.name):.4f}")
+        print(f"p_{name}_mw = {spicerun.need(values, failed, 'p_mw', deck.name):.4f}")
+    print(f"dmu = {mu['hot'] - mu['cold']:.5f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(measure)

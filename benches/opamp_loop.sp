@@ -1,0 +1,139 @@
+opamp_loop: first-integrator loops with the real bridge, drive and bias
+
+* int1 is rebuilt here from the same leaf cells, capacitors and estimated loads as the
+* sirta_int1 schematic, so that its differential loop can be broken at the op-amp input
+* and its common-mode loop at CMC
+.include $ROOT/cir/sirta_int2.spice
+
+vsupply vdd 0 {vdd}
+
+* bias, drive held high, bridge, comparator bias returned to vdd
+xbias vdd 0 vcm iopa isf iota icmp sirta_bias
+vcmp vdd icmp 0
+vdrv drvsrc 0 {vdd}
+rdrv drvsrc drv 200
+xdrive vdd 0 drv dp dn sirta_drive
+xbridge dp dn yp yn 0 sirta_bridge
+
+* reference and reset held static
+vref refsrc 0 {vdd}
+rref refsrc ref 200
+vrst rstsrc 0 0
+rrst rstsrc rst 200
+
+* differential break at the op-amp input, series injection into a gate load
+vinjp inp yp dc 0 ac 0.5
+vinjn inn yn dc 0 ac -0.5
+
+* op-amp, choppers, integrating capacitors, reset switches, hold, followers
+vopamp vdd vdda 0
+xopamp vdda 0 inp inn oap oan bp bn cmc vcm iopa sirta_opamp
+xchin vdd 0 ref yp yn sp sn sirta_chopper
+xchout vdd 0 ref oap oan op on sirta_chopper
+xcintp sp on sky130_fd_pr__cap_mim_m3_1 W=107 L=107
+xcintn sn op sky130_fd_pr__cap_mim_m3_1 W=107 L=107
+xrstin rstb rst 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrstip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrspn sp rst on 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrspp sp rstb on vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsnn sn rst op 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsnp sn rstb op vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhpa yp yp hp hp sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhpb vcm vcm hp hp sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhna yn yn hn hn sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhnb vcm vcm hn hn sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfollow vdd 0 op on bp bn isf sirta_sfbuf
+
+* estimated wire loads, as in the sirta_int1 schematic
+xwyp yp 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xwyn yn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xwsp sp 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xwsn sn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xwoap oap 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xwoan oan 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xwop op 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+xwon on 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+xwbp bp 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+xwbn bn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+
+* second integrator as the follower load, sampling (P1 high) or idle (P1 low)
+* its reset is held on to give the OTA a dc point, which leaves its summing nodes virtual grounds as in P2
+vp1 p1src 0 {vdd}
+rp1 p1src p1 200
+vp2 p2src 0 0
+rp2 p2src p2 200
+vrst2 rst2src 0 {vdd}
+rrst2 rst2src rst2 200
+xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
+
+* dc paths across c_int for the operating point, open over the measured band
+lholdp sp on 1e6
+lholdn sn op 1e6
+
+* common-mode loop at cmc by blackman's relation: the impedance at cmc with the loop live and with
+* the sense inputs held, T = z_held/z_live - 1
+icmc 0 cmc dc 0 ac 0
+csenp bp 0 1e-21
+csenn bn 0 1e-21
+
+.control
+op
+let out_cm = (v(op)+v(on))/2
+let cm_error_mv = 1000*(out_cm-v(vcm))
+let opamp_ua = 1e6*i(vopamp)
+print cm_error_mv opamp_ua
+
+* differential loop, P1 high
+ac dec 40 10k 1g
+let vx = v(inp)-v(inn)
+let vy = v(yp)-v(yn)
+let tdm = -vy/vx
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+let aol_db = db((v(oap)-v(oan))/vx)
+meas ac fdm when tdm_db=0
+meas ac phdm find tdm_ph at=fdm
+meas ac fol when aol_db=0
+let gbw_mhz = fol/1e6
+let pm_deg = 180+phdm
+print gbw_mhz pm_deg
+
+* common-mode loop, P1 high
+alter @vinjp[acmag]=0
+alter @vinjn[acmag]=0
+alter @icmc[acmag]=1
+ac dec 40 10k 1g
+let zlive = v(cmc)
+alter @csenp[capacitance]=1
+alter @csenn[capacitance]=1
+ac dec 40 10k 1g
+let tcm = v(cmc)/ac2.zlive - 1
+let tcm_db = db(tcm)
+let tcm_ph = 180/pi*cph(tcm)
+meas ac fcm_high when tcm_db=0
+meas ac phcm_high find tcm_ph at=fcm_high
+
+* common-mode loop, P1 low
+alter vp1 dc=0
+alter @csenp[capacitance]=1e-21
+alter @csenn[capacitance]=1e-21
+op
+ac dec 40 10k 1g
+let zlive = v(cmc)
+alter @csenp[capacitance]=1
+alter @csenn[capacitance]=1
+ac dec 40 10k 1g
+let tcm = v(cmc)/ac4.zlive - 1
+let tcm_db = db(tcm)
+let tcm_ph = 180/pi*cph(tcm)
+meas ac fcm_low when tcm_db=0
+meas ac phcm_low find tcm_ph at=fcm_low
+
+let phcm = phcm_low
+if ac3.phcm_high < phcm_low
+  let phcm = ac3.phcm_high
+end
+let cm_pm_deg = 180+phcm
+print cm_pm_deg
+.endc
+.end

@@ -1,0 +1,84 @@
+"""Runs ngspice decks for the command benches, at the corner that signoff gives."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                     r"unable to open|could not find|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def deck_body(path):
+    """A bench deck's lines after its title, with $ROOT resolved and the control logic linked locally."""
+    text = Path(path).read_text().split("\n", 1)[1]
+    text = text.replace("$ROOT", str(ROOT))
+    # ngspice lowers the case of sim_args, so the logic is linked in under a lower-case name
+    for index, target in enumerate(re.findall(r'sim_args=\["([^"]+)"\]', text)):
+        link = folder() / f"logic{index}.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
+        text = text.replace(f'sim_args=["{target}"]', f'sim_args=["./{link.name}"]')
+    return text
+
+
+def write_deck(name, body, temp=None, vdd=None):
+    """A deck at signoff's corner, with the temperature or supply changed where given."""
+    lines = [f"{name} at {os.environ['SIGNOFF_CORNER']}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    path = folder() / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
+    return path
+
+
+def run(deck, minutes):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60)
+    text = log.read_text(errors="replace")
+    failures = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
+    failed_measures = re.findall(r"(?m)^\s*(\w+)\s*=\s*failed", text) + re.findall(r"(?im)measure\s+(\w+)\s+failed", text)
+    if done.returncode != 0 or failures:
+        raise SimulationError(f"{deck.name}: ngspice failed ({failures[:2] or 'exit ' + str(done.returncode)}), see {log}")
+    values = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", text):
+        values[name.lower()] = float(value)
+    return values, set(name.lower() for name in failed_measures)
+
+
+def run_all(decks, minutes):
+    """Runs the decks side by side, one thread each, and returns their values in the same order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        return list(pool.map(lambda deck: run(deck, minutes), decks))
+
+
+def need(values, failed, name, deck):
+    if name in failed or name not in values:
+        raise SimulationError(f"{deck}: the measure {name} has no value")
+    return values[name]
+
+
+def main(body):
+    try:
+        body()
+    except Exception as error:  # every failure must end the bench with a non-zero exit
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,41 @@
+.subckt sirta_chopper VDD VSS CK AP AN BP BN
+
+* driver chain, a copy of the bridge drive
+XMI0N CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the drive chain
+XMI0P CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the drive chain
+XMT0N CKT VDD CK VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the drive chain
+XMT0P CKT VSS CK VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+
+XMA1N PA1 CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the drive chain
+XMA1P PA1 CKB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the drive chain
+XMA2N PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+XMA2P PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+XMA3N CKP PA2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+XMA3P CKP PA2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=44 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+
+XMB1N NA1 CKT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the drive chain
+XMB1P NA1 CKT VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the drive chain
+XMB2N NA2 NA1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+XMB2P NA2 NA1 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+XMB3N CKN NA2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+XMB3P CKN NA2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=44 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the drive chain
+
+* dummy loads
+* ckp and ckn must see what dp and dn see at the bridge, so the chopper edge follows the drive edge over supply
+* the bridge loads dp through cs and its first resistor segments, far less than the whole resistor's 0.4 pf
+XCDP CKP VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ 72 ff, with the switch gates ckp lands within 10 ps of dp
+XCDN CKN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ 72 ff, with the switch gates ckp lands within 10 ps of dp
+
+* ck high, straight
+XS1N AP CKP BP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm near 0.5 v at 1.6 v
+XS1P AP CKN BP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the nmos charge
+XS2N AN CKP BN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm near 0.5 v at 1.6 v
+XS2P AN CKN BN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the nmos charge
+
+* ck low, crossed
+XS3N AP CKN BN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm near 0.5 v at 1.6 v
+XS3P AP CKP BN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the nmos charge
+XS4N AN CKN BP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm near 0.5 v at 1.6 v
+XS4P AN CKP BP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the nmos charge
+
+.ends

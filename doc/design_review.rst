@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding
+below came with a failing case, and the plan was fixed before the circuits were drawn up. A
+second reading of the plan and the specification found four more cases (S1 to S4), which were
+checked against the circuits as built. The table names the test or run that covers each
+finding today. A finding whose part is not built yet says so.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Inverting DRV alone for a 5 ms half turns the loop into positive feedback, so int1
+       leaves its swing in two cycles and a reading is about 300 K off.
+     - high
+     - REF is selected by the bit XOR the chop state, and the decimator takes 1 - mean of
+       inverted halves.
+     - Partly built. The XOR is in rtl/sirta_ctrl.sv with the chop state held at 0. System
+       chopping, the decimator and the transistor run across an inversion are not built yet
+       (signoff/pending).
+   * - R2
+     - GBW falls below 25 MHz at ss, 125 C when R_B and Cc both follow the RC corner.
+     - high
+     - GBW aimed at 40 MHz at tt, R_B of res_high_po and a MOS Miller capacitor for a spread
+       of 1.35 or less, PM checked at ff, -40 C.
+     - opamp_loop (gbw_mhz, pm_deg) at every corner, -40 and 125 C.
+   * - R3
+     - Reset sets the op-amp input CM to VCM, and a 10 MOhm hold into 34 pF is still moving
+       during the 64-cycle benches.
+     - medium
+     - One CM (VCM) for the op-amp input and output, PMOS input pair, and CM hold elements of
+       far more than 50 MOhm.
+     - conv and mod print the op-amp input CM at the end of the 64 cycles (input_cm_v).
+   * - R4
+     - The mu table left out the poly-CD term, so mu at ff, -40 C fell to 0.127 at 1 um width.
+     - high
+     - Bridge resistors 2 um wide, DRV-to-REF skew held between 8 ns lead and 1 ns lag.
+     - mod (mu_cold at ff_hot), drift (skew at 1.6 and 2.0 V).
+   * - R5
+     - RST lasted one cycle while the bias may take 20 us to start.
+     - medium
+     - RST is held 16 drive cycles after reset release, and the 64 cycles count from its
+       release.
+     - conv and mod start from a 1 us supply ramp, ctrl_reset in Icarus.
+   * - R6
+     - Without retiming, the last REF edge fell on the edge that ends P1.
+     - medium
+     - Every logic output passes sirta_retime.
+     - conv prints p1_gap_ns, the time from the last REF fall to the P1 fall, at transistor
+       level.
+   * - R7
+     - A CMFB closed inside the op-amp can't be broken for measurement, and loads the output.
+     - medium
+     - The CMFB senses BP/BN through SENP/SENN and drives the port CMC, as in sirta_ota.
+     - opamp_loop and ota_loop print cm_pm_deg from a break at CMC.
+   * - R8
+     - Benches that fed bias currents and VCM from ideal sources.
+     - medium
+     - Every bench holds sirta_bias.
+     - Every deck and command bench in signoff/sirta.toml instantiates sirta_bias.
+   * - R9
+     - The resolution row is decided by the seed, and its budget had no margin.
+     - high
+     - At least 200 conversions with the uncertainty printed, beside a deterministic
+       estimate.
+     - Not built yet: the noise bench and the model (signoff/pending).
+   * - R10
+     - The op-amp current with its real load exceeds its share of the power.
+     - medium
+     - Current-reuse output stage, 250 uA line.
+     - conv (p_mw) at tt, opamp_loop.
+   * - R11
+     - Supply-drift shares add to the limit, and retiming alone can't hold the DRV-to-REF
+       edge.
+     - medium
+     - Identical retime flops and buffers, and one driver chain copied into sirta_drive and
+       sirta_chopper with matched loads.
+     - drift (c_per_v and the DRV-to-REF skew at 1.6 and 2.0 V).
+   * - R12
+     - CI took 44 to 74 minutes.
+     - medium
+     - mod runs its temperatures in parallel, long sweeps are make targets.
+     - The CI wall time is printed by .ci/run.
