@@ -91,3 +91,49 @@ Findings of the first review
      - medium
      - mod runs its temperatures in parallel, long sweeps are make targets.
      - The CI wall time is printed by .ci/run.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The poly's own capacitance to substrate, absent from the plan's transfer function, moves
+       the bridge phase by -4 deg at tt and -5.2 deg at ss, 125 C with 2 um resistors, so the
+       ideal bitstream mean there reaches 0.917, above the 0.9 limit. The case held.
+     - high
+     - Each resistor segment carries the kit's poly-to-substrate capacitance in sirta_bridge,
+       and the resistors are 1 um wide, which also keeps ff, -40 C at 0.156 because the CD
+       term and the substrate load pull in opposite directions. This departs from the plan's
+       2 um minimum (doc/notes/bridge-substrate-load.rst).
+     - bridge_phase with the project's row bridge_mu_ideal at every corner, -40 and 125 C,
+       and mod (mu_cold, mu_hot).
+   * - S2
+     - The CMFB loop of the op-amp passes through the followers, whose load includes the
+       second integrator, and opamp_loop held no second integrator. The case held for the plan.
+     - medium
+     - opamp_loop loads BP/BN with sirta_int2 and prints the worse CM margin of P1 high and P1
+       low. ota_loop drives the OTA from the real followers and loads it with sirta_comp.
+     - opamp_loop (cm_pm_deg) and ota_loop (pm_deg, cm_pm_deg) at every corner, -40 and 125 C.
+   * - S3
+     - With references of -135 and -90 deg, REF would fall on the edge that ends P1. The case
+       held for the plan.
+     - medium
+     - The REF windows (3 to 11 and 5 to 13) and the sampling phases stay fixed, and the
+       reference setting moves DRV and its edges by whole CLK periods instead.
+     - make rtl-timing checks DRV, REF, P1, P2 and CMPCK at the pins for all 16 settings. The
+       model is not built yet, so the neighbouring pairs are not run through it.
+   * - S4
+     - One retime flop per signal can't make P1 from 0.5 to 14 or CMPCK from 15.5 to 16. The
+       case held for the plan.
+     - medium
+     - P1 runs from 1 to 14 on the rising-edge flop, CMPCK from 15.5 to 0.5 of the next cycle
+       on the inverted-clock flop (doc/datasheet.rst, timing).
+     - make rtl-timing, conv (p1_gap_ns, project row p1_after_ref) at transistor level.

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // Every output is registered here and retimed once more in sirta_retime, so each is
 // computed for the CLK period after the next: rising-edge outputs one count ahead,
 // falling-edge outputs (p2, cmpck) half a period ahead.
@@ -60,7 +62,7 @@ module sirta_ctrl (
             count <= count_next;
 
             // setting takes effect at a drive-cycle boundary
-            if (set_en && count_next == 4'd15)
+            if (set_en && count_next == 4'd14)
                 ref_setting <= set_value;
 
             // bit taken at k = 0
