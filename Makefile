@@ -1,13 +1,17 @@
 SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sirta_ctrl.sv
 
-.PHONY: all rtl rtl-reset rtl-timing design test pytest signoff clean
+.PHONY: all rtl rtl-reset rtl-timing design plots test pytest signoff clean
 
+# the whole modulator at tt: bitstream mean over 64 drive cycles and supply power
 all: rtl
 	signoff sim signoff/sirta.toml conv --corner tt | tee build/conv_tt.log
-	@grep -E "\b(mu|p_mw)=" build/conv_tt.log >/dev/null || { echo "conv printed no mu or p_mw"; exit 1; }
+	@for figure in mu p_mw; do \
+	  grep -oE "[ ,]$$figure=[^,]+" build/conv_tt.log | tr -d ' ,' | sed 's/=/ = /' | grep . || { echo "conv printed no $$figure"; exit 1; }; \
+	done
 
 rtl: build/rtl/sirta_ctrl_cosim.vvp build/rtl/sirta_ctrl_reset_tb.vvp build/rtl/sirta_ctrl_timing_tb.vvp
 
@@ -48,6 +52,10 @@ test: rtl rtl-timing pytest signoff
 # design benches of the blocks, at tt
 design:
 	for bench in int1_step int2_step comp_check; do signoff sim benches/design.toml $$bench --corner tt; done
+
+# datasheet plots from schematic runs; needs matplotlib
+plots:
+	$(PYTHON) doc/plots/bridge_phase.py
 
 clean:
 	rm -rf build

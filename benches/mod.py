@@ -16,6 +16,8 @@ def measure():
         print(f"mu_{name} = {mu[name]:.5f}")
         print(f"input_cm_{name}_v = {spicerun.need(values, failed, 'input_cm_v', deck.name):.4f}")
         print(f"p_{name}_mw = {spicerun.need(values, failed, 'p_mw', deck.name):.4f}")
+        print(f"logic_reversals_{name} = {values['cosim_reversals']}")
+        print(f"logic_reversal_max_{name}_ns = {values['cosim_reversal_max_ns']:.3f}")
     print(f"dmu = {mu['hot'] - mu['cold']:.5f}")
 
 

@@ -9,6 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# Icarus can't step back when ngspice rejects a time step just after a logic event, so the
+# logic runs up to a nanosecond ahead. Every logic output is retimed on a CLK edge at least
+# half a period (62.5 ns) later, so a reversal under this bound can't move any pin.
+REVERSAL_LIMIT = 5e-9
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|could not find|undefined parameter|too (few|many) parameters", re.I | re.M)
 
@@ -54,11 +59,14 @@ def run(deck, minutes):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT,
                               timeout=minutes * 60)
     text = log.read_text(errors="replace")
-    failures = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
+    reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(text)]
+    failures = [line.strip() for line in text.split("\n") if FAILURE.search(line) and not REVERSAL.search(line)]
+    if any(reversal > REVERSAL_LIMIT for reversal in reversals):
+        failures.append(f"the logic ran {max(reversals) * 1e9:.2f} ns ahead of the circuit")
     failed_measures = re.findall(r"(?m)^\s*(\w+)\s*=\s*failed", text) + re.findall(r"(?im)measure\s+(\w+)\s+failed", text)
     if done.returncode != 0 or failures:
         raise SimulationError(f"{deck.name}: ngspice failed ({failures[:2] or 'exit ' + str(done.returncode)}), see {log}")
-    values = {}
+    values = {"cosim_reversals": len(reversals), "cosim_reversal_max_ns": max(reversals, default=0.0) * 1e9}
     for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", text):
         values[name.lower()] = float(value)
     return values, set(name.lower() for name in failed_measures)
