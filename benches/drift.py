@@ -115,7 +115,7 @@ def measure():
     fronts = [front_end_deck(f"drift_{vdd:.1f}v", vdd) for vdd in SUPPLIES]
     bridge = spicerun.deck_body(spicerun.ROOT / "benches" / "bridge_phase.sp")
     sensitivity_decks = [spicerun.write_deck(f"bridge_{temp}c", bridge, temp=temp) for temp in SENSITIVITY_TEMPERATURES]
-    results = spicerun.run_all([deck for deck, _ in fronts] + sensitivity_decks, minutes=8)
+    results = spicerun.run_all([deck for deck, _ in fronts] + sensitivity_decks, minutes=12)
 
     phases, skews = {}, {}
     for vdd, (deck, free) in zip(SUPPLIES, fronts):

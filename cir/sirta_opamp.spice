@@ -8,9 +8,11 @@ XMON PB NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.5
 XMOB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same l as the output pmos, so their ratio holds
 
 * input stage
+* the integrator output flips at every REF edge, so the pair sees a step of twice its swing. A
+* pair near weak inversion is overdriven by it, and the lost charge grows with the swing and so with vdd.
 XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=800 L=2 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2 $ 20 diode units, 100 ua
-XM1 XA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ bias core density, 2 um per ua, so gm tracks 1/r_b, well on vdd lifts the tail when hot
-XM2 XB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ bias core density, 2 um per ua, so gm tracks 1/r_b, well on vdd lifts the tail when hot
+XM1 XA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48 $ strong inversion for a wide linear range against the chopper step, well on the source for tail headroom when cold
+XM2 XB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48 $ strong inversion for a wide linear range against the chopper step, well on the source for tail headroom when cold
 XM3A XA CMX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strong inversion, about half the pair's gm for noise
 XM3B XB CMX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strong inversion, about half the pair's gm for noise
 
@@ -41,14 +43,14 @@ XM7N OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=2
 * r_b in sirta_bias is sky130_fd_pr__res_high_po and the pair's gm follows 1/r_b. cc is a pair of
 * inverted sky130_fd_pr__nfet_01v8_lvt capacitors in series, gates lifted to vdd through a high_po
 * resistor, because the kit's corners move the mim capacitor with r_b but leave the gate oxide alone
-XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=20 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 4.3 pf, twice cc
-XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=20 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 4.3 pf, twice cc
-XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=20 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 4.3 pf, twice cc
-XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=20 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 4.3 pf, twice cc
+XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.5 pf, twice cc, gbw near 40 mhz
+XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.5 pf, twice cc, gbw near 40 mhz
+XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.5 pf, twice cc, gbw near 40 mhz
+XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.5 pf, twice cc, gbw near 40 mhz
 XRMA VDD CMA VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
 XRMB VDD CMB VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
-XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1 L=5 $ a little above 1/gm2, zero into the left half plane
-XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1 L=5 $ a little above 1/gm2, zero into the left half plane
+XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole
+XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole
 
 * replica follower
 XMRS REPL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 5 ua as in the follower cell

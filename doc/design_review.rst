@@ -31,8 +31,8 @@ Findings of the first review
    * - R2
      - GBW falls below 25 MHz at ss, 125 C when R_B and Cc both follow the RC corner.
      - high
-     - GBW aimed at 40 MHz at tt, R_B of res_high_po and a MOS Miller capacitor for a spread
-       of 1.35 or less, PM checked at ff, -40 C.
+     - GBW aimed at 40 MHz at tt, R_B of res_high_po and a MOS Miller capacitor, which does
+       not follow the cap corner, for a spread of 1.31 over the rows' points.
      - opamp_loop (gbw_mhz, pm_deg) at every corner, -40 and 125 C.
    * - R3
      - Reset sets the op-amp input CM to VCM, and a 10 MOhm hold into 34 pF is still moving
@@ -85,7 +85,9 @@ Findings of the first review
      - medium
      - Identical retime flops and buffers, and one driver chain copied into sirta_drive and
        sirta_chopper with matched loads.
-     - drift (c_per_v and the DRV-to-REF skew at 1.6 and 2.0 V).
+     - drift (c_per_v and the DRV-to-REF skew at 1.6 and 2.0 V). The row is met at tt and
+       missed at ss_cold and ff_hot, where the chopper step at the op-amp input dominates
+       (signoff/pending).
    * - R12
      - CI took 44 to 74 minutes.
      - medium
