@@ -117,7 +117,117 @@ Blocks
 Results
 -------
 
-RESULTS_SECTION
+All figures in this section come from one ``signoff run signoff/sirta.toml`` of the schematics
+on a clean clone (``make test``, 2026-12-19). Block rows are taken at -40 and 125 C of each
+corner, and the whole-modulator rows at the corner's own supply and process.
+
+.. list-table:: Whole modulator (conv at tt, mod at -40 and 125 C)
+   :header-rows: 1
+
+   * - Corner
+     - mu at 27 C
+     - mu at -40 C
+     - mu at 125 C
+     - Rise
+     - Ideal mu at -40 / 125 C (bridge_phase)
+   * - tt, 1.8 V
+     - 0.484
+     - 0.438
+     - 0.578
+     - 0.141
+     - 0.441 / 0.578
+   * - ss_cold, 1.6 V, RC high
+     - not run
+     - 0.719
+     - 0.844
+     - 0.125
+     - 0.702 / 0.839
+   * - ff_hot, 2.0 V, RC low
+     - not run
+     - 0.156
+     - 0.312
+     - 0.156
+     - 0.156 / 0.310
+
+Each mean is taken over the 64 drive cycles that follow the 16 reset cycles, after a 1 us supply
+ramp. The limit is 0.1 to 0.9, and the mean must rise by at least 0.05. The whole modulator draws
+0.607 mW at 1.8 V, 27 C, tt (limit 0.8 mW), and the op-amp input common mode is 0.493 V at the end
+of the 64 cycles. Over the whole run P1 falls at least 124.9 ns after the last REF fall of its
+cycle (p1_after_ref, limit 120 ns).
+
+.. list-table:: First-integrator op-amp with its real load (opamp_loop)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - GBW (MHz)
+     - PM (deg)
+     - CM PM (deg)
+   * - tt, -40 C
+     - 41.4
+     - 75.9
+     - 82.1
+   * - tt, 125 C
+     - 34.9
+     - 72.9
+     - 86.3
+   * - ss_cold, -40 C
+     - 37.7
+     - 70.3
+     - 75.8
+   * - ss_cold, 125 C
+     - 33.9
+     - 66.8
+     - 83.7
+   * - ff_hot, -40 C
+     - 44.3
+     - 79.2
+     - 80.9
+   * - ff_hot, 125 C
+     - 34.9
+     - 78.1
+     - 86.0
+
+The limits are 25 MHz, 55 deg and 45 deg. GBW spreads 1.31 over these points. The op-amp draws
+about 258 uA at tt, 27 C. Its input-referred noise at 500 kHz is about 19 nV/rtHz in a design
+.noise run with 0.5 pF in place of the bridge (tt, 27 C), which is not among the project's
+benches, against the 7 nV/rtHz of the resolution budget.
+
+.. list-table:: Other rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - OTA phase margin (ota_loop)
+     - at least 60 deg
+     - 107.6 deg
+     - ff_hot, 125 C
+   * - OTA CM phase margin (ota_loop)
+     - at least 45 deg
+     - 76.2 deg
+     - ff_hot, -40 C
+   * - bias start-up, 1 us and 1 ms ramps (bias_start)
+     - at most 20 us
+     - 0.88 us
+     - ss_cold, -40 C
+   * - supply drift, 1.6 to 2.0 V at 27 C (drift)
+     - at most 1 C/V
+     - 3.11 C/V, not met
+     - ff_hot (0.72 at tt, 1.70 at ss_cold)
+   * - unknown logic outputs after reset (ctrl_reset, Icarus)
+     - 0
+     - 0
+     -
+
+The supply drift is missed at ss_cold and ff_hot. At each REF edge the output chopper makes the
+op-amp outputs swap their voltages, and until they have, a step of about the integrator swing sits
+across the op-amp inputs. The charge that this step pushes into the bridge grows faster than the
+signal with supply. The DRV-to-REF skew moves 28 ps/V at tt and 118 ps/V at ss_cold.
+
+Not run yet: the model and its agreement with the transistors, the temperature error before and
+after trim, the resolution, the mismatch run, the logic bench around the model and the logic's
+flow. They are listed in signoff/pending.
 
 Bridge
 ------

@@ -56,8 +56,8 @@ Findings of the first review
      - Without retiming, the last REF edge fell on the edge that ends P1.
      - medium
      - Every logic output passes sirta_retime.
-     - conv prints p1_gap_ns, the time from the last REF fall to the P1 fall, at transistor
-       level.
+     - conv prints p1_gap_ns, the least time from a REF fall to the next P1 fall over the whole
+       run at transistor level, held to 120 ns by the project's row p1_after_ref.
    * - R7
      - A CMFB closed inside the op-amp can't be broken for measurement, and loads the output.
      - medium
@@ -138,4 +138,4 @@ Cases of the second reading
      - medium
      - P1 runs from 1 to 14 on the rising-edge flop, CMPCK from 15.5 to 0.5 of the next cycle
        on the inverted-clock flop (doc/datasheet.rst, timing).
-     - make rtl-timing, conv (p1_gap_ns, project row p1_after_ref) at transistor level.
+     - make rtl-timing, and conv (p1_gap_ns, project row p1_after_ref) at transistor level.

@@ -110,6 +110,22 @@ def edge_skew(late_edges, early_edges, step):
     return float(np.mean(skews))
 
 
+def least_gap(early_edges, late_edges):
+    """The shortest time from a late edge back to the last early edge before it.
+
+    Late edges with no early edge before them are skipped; if none is left, that is an error.
+    """
+    early_edges = np.sort(np.asarray(early_edges, dtype=float))
+    gaps = []
+    for edge in np.asarray(late_edges, dtype=float):
+        before = early_edges[early_edges <= edge]
+        if len(before):
+            gaps.append(edge - before[-1])
+    if not gaps:
+        raise MeasurementError("no late edge has an early edge before it")
+    return float(min(gaps))
+
+
 def worst_slope(points):
     """The steepest change between any two (supply, value) points, as (slope, lower supply, higher supply).
 

@@ -102,3 +102,15 @@ def test_edge_skew_sign_and_size():
     late = early + 3 * step + 2e-9
     assert phase.edge_skew(late, early, step) == pytest.approx(2e-9)
     assert phase.edge_skew(early + 5 * step - 4e-9, early, step) == pytest.approx(-4e-9)
+
+
+def test_least_gap_takes_the_shortest_in_any_order():
+    reference_falls = [1.375e-6, 3.625e-6, 5.375e-6]
+    sample_falls = [1.75e-6, 3.75e-6, 5.75e-6]
+    assert phase.least_gap(reference_falls, sample_falls) == pytest.approx(125e-9)
+    assert phase.least_gap(reference_falls[::-1], sample_falls[::-1]) == pytest.approx(125e-9)
+
+
+def test_least_gap_needs_an_earlier_edge():
+    with pytest.raises(phase.MeasurementError):
+        phase.least_gap([2e-6], [1e-6])

@@ -28,10 +28,26 @@ are not built yet (see [signoff/pending](signoff/pending)).
 
 Schematic figures (no layout is drawn yet) at the specification's corners: tt (1.8 V, 27 °C),
 ss_cold (ss, 1.6 V, RC high) and ff_hot (ff, 2.0 V, RC low). Block rows are taken at -40 and 125 °C
-of each corner. Each figure was printed by the run named beside it; the full table of every row is
-in build/signoff/sirta/spec/table.md after `make test`.
+of each corner. The figures come from one `signoff run signoff/sirta.toml` on a clean clone
+(`make test`, CI, 2026-12-19), and each was printed by the bench named beside it. The full
+table of every row is written to build/signoff/sirta/spec/table.md by that run.
 
-RESULTS_TABLE
+| Figure | Limit | Result (worst, where) | Source | Run |
+|---|---|---|---|---|
+| op-amp GBW, integrator load | at least 25 MHz | 33.9 MHz (ss_cold, 125 °C); 39.7 MHz at tt, 27 °C | schematic | opamp_loop |
+| op-amp differential phase margin | at least 55° | 66.8° (ss_cold, 125 °C) | schematic | opamp_loop |
+| op-amp CMFB phase margin | at least 45° | 75.8° (ss_cold, -40 °C) | schematic | opamp_loop |
+| OTA differential phase margin | at least 60° | 107.6° (ff_hot, 125 °C) | schematic | ota_loop |
+| OTA CMFB phase margin | at least 45° | 76.2° (ff_hot, -40 °C) | schematic | ota_loop |
+| bias start-up, 1 µs and 1 ms ramps | at most 20 µs | 0.88 µs (ss_cold, -40 °C) | schematic | bias_start |
+| bitstream mean, 64 cycles, tt, 27 °C | 0.1 to 0.9 | 0.484 | schematic | conv |
+| bitstream mean at -40 °C | 0.1 to 0.9 | 0.156 (ff_hot) to 0.719 (ss_cold) | schematic | mod |
+| bitstream mean at 125 °C | 0.1 to 0.9 | 0.312 (ff_hot) to 0.844 (ss_cold) | schematic | mod |
+| rise of the mean from -40 to 125 °C | at least 0.05 | 0.125 (ss_cold) | schematic | mod |
+| supply power, 1.8 V, 27 °C, tt | at most 0.8 mW | 0.607 mW | schematic | conv |
+| front-end supply drift, 27 °C | at most 1 °C/V | 0.72 (tt), 1.70 (ss_cold), 3.11 (ff_hot): not met | schematic | drift |
+| logic outputs unknown after reset | 0 | 0 | RTL | ctrl_reset |
+| model against transistors, temperature error, resolution, logic bench and flow | see the specification | not built yet | | |
 
 ## Use
 
