@@ -67,7 +67,10 @@ Findings of the first review
      - Benches that fed bias currents and VCM from ideal sources.
      - medium
      - Every bench holds sirta_bias.
-     - Every deck and command bench in signoff/sirta.toml instantiates sirta_bias.
+     - Every bench of an active block in signoff/sirta.toml instantiates sirta_bias
+       (opamp_loop, ota_loop, bias_start, conv, mod, drift). bridge_phase measures the drive and
+       bridge alone into an ideal virtual ground, as the bridge's own reference for the drift
+       bench, and ctrl_reset is an RTL run.
    * - R9
      - The resolution row is decided by the seed, and its budget had no margin.
      - high
