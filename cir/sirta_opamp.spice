@@ -8,8 +8,8 @@ XMON PB NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.5
 XMOB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same l as the output pmos, so their ratio holds
 
 * input stage
-* the integrator output flips at every REF edge, so the pair sees a step of twice its swing. A
-* pair near weak inversion is overdriven by it, and the lost charge grows with the swing and so with vdd.
+* the outputs swap plates at every REF edge, so the pair sees a step of about the integrator swing.
+* a pair near weak inversion is overdriven by it, and the lost charge grows with the swing and so with vdd.
 XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=800 L=2 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2 $ 20 diode units, 100 ua
 XM1 XA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48 $ strong inversion for a wide linear range against the chopper step, well on the source for tail headroom when cold
 XM2 XB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48 $ strong inversion for a wide linear range against the chopper step, well on the source for tail headroom when cold
