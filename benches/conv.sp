@@ -33,13 +33,14 @@ xafe vdd 0 clk drvd refd p1d p2d cmpckd rstd bit sirta_afe
 .tran 2n 166.45u 0 10n
 
 * reset is released at 2.01 us, so RST falls at the pins 16 whole drive cycles later, at 35.94 us;
-* bit n of the 64 is taken at 35.94 us + (n + 1) * 2 us and held for one cycle
+* bit n of the 64 leaves the logic about 3 ns after 35.94 us + (n + 1) * 2 us and is held for one
+* cycle, so the window starts on that change and takes whole bits
 .meas tran t_release when v(xafe.rst)={vdd/2} fall=1
-.meas tran bits_high avg v(bitout) from=38.0u to=166.0u
+.meas tran bits_high avg v(bitout) from=37.941u to=165.941u
 .meas tran mu param='bits_high/vdd'
-.meas tran supply_current avg i(vsupply) from=38.0u to=166.0u
+.meas tran supply_current avg i(vsupply) from=37.941u to=165.941u
 .meas tran p_mw param='-supply_current*vdd*1e3'
-.meas tran input_cm_v find par('(v(xafe.yp)+v(xafe.yn))/2') at=166.0u
+.meas tran input_cm_v find par('(v(xafe.yp)+v(xafe.yn))/2') at=165.941u
 
 * every REF and P1 fall, for the post script that pairs them (83 drive cycles are simulated)
 .meas tran ref_fall_1 when v(xafe.ref)={vdd/2} fall=1

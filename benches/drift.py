@@ -74,6 +74,7 @@ rp1 p1s p1d 200
 rrst rsts rstd 200
 rp2 0 p2d 200
 rcmpck 0 cmpckd 200
+* the front end of sirta_afe, with ammeters between the bridge and int1
 xbias vdd 0 vcm iopa isf iota icmp sirta_bias
 xretime vdd 0 clk drvd refd p1d p2d cmpckd rstd drv ref p1 p2 cmpck rst sirta_retime
 xdrive vdd 0 drv dp dn sirta_drive
