@@ -1,4 +1,4 @@
-"""Whole modulator at -40 and 125 C, side by side, at the corner's process and supply."""
+"""Whole modulator at -40 and 125 C, one after the other, at the corner's process and supply."""
 
 import spicerun
 

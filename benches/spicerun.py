@@ -1,6 +1,5 @@
 """Runs ngspice decks for the command benches, at the corner that signoff gives."""
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -73,9 +72,9 @@ def run(deck, minutes):
 
 
 def run_all(decks, minutes):
-    """Runs the decks side by side, one thread each, and returns their values in the same order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        return list(pool.map(lambda deck: run(deck, minutes), decks))
+    """Runs the decks one after another, so that the bench never holds more than the one
+    ngspice process that signoff scheduled for it, and returns their values in order."""
+    return [run(deck, minutes) for deck in decks]
 
 
 def need(values, failed, name, deck):
