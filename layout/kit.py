@@ -47,6 +47,11 @@ def nm(value):
     return int(round(value / DBU))
 
 
+def snap(value, grid=0.005):
+    """Down to the manufacturing grid, so that centred cuts stay on it."""
+    return round(int(round(value / DBU)) // nm(grid) * grid, 3)
+
+
 def box(cell, layer, x1, y1, x2, y2):
     """A rectangle given in um, corners in any order."""
     index = cell.layout().layer(*layer)
@@ -67,8 +72,8 @@ def cut_array(cell, cut, x1, y1, x2, y2, margin=0.0):
     rows = max(int((height - size) / pitch + 1e-9) + 1, 0) if height >= size else 0
     if not columns or not rows:
         raise ValueError(f"no {cut} cut fits in {width:.3f} x {height:.3f} um")
-    left = min(x1, x2) + (abs(x2 - x1) - (columns * pitch - space)) / 2
-    bottom = min(y1, y2) + (abs(y2 - y1) - (rows * pitch - space)) / 2
+    left = snap(min(x1, x2) + (abs(x2 - x1) - (columns * pitch - space)) / 2)
+    bottom = snap(min(y1, y2) + (abs(y2 - y1) - (rows * pitch - space)) / 2)
     for column in range(columns):
         for row in range(rows):
             x, y = left + column * pitch, bottom + row * pitch
@@ -91,3 +96,13 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
     return layout
+
+
+def ptap(cell, x1, y1, x2, y2):
+    """Substrate tap up to met1 over the rectangle. Strips that meet end to end keep their cuts apart."""
+    box(cell, TAP, x1, y1, x2, y2)
+    box(cell, PSDM, min(x1, x2) - 0.125, min(y1, y2) - 0.125, max(x1, x2) + 0.125, max(y1, y2) + 0.125)
+    box(cell, LI, x1, y1, x2, y2)
+    box(cell, MET1, x1, y1, x2, y2)
+    cut_array(cell, LICON, x1, y1, x2, y2, margin=0.12)
+    cut_array(cell, MCON, x1, y1, x2, y2, margin=0.12)
