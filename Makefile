@@ -38,7 +38,7 @@ rtl-timing: build/rtl/sirta_ctrl_timing_tb.vvp
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  signoff run $$config | tee $$log; \
@@ -48,6 +48,12 @@ signoff: rtl
 	exit $$status
 
 test: rtl rtl-timing pytest signoff
+
+# drawn blocks, and the bridge's own extraction from Magic's; GDS and netlists stay under build/
+.PHONY: gds
+gds:
+	$(PYTHON) layout/core.py
+	$(PYTHON) layout/bridge_extract.py
 
 # design benches of the blocks, at tt
 design:

@@ -1,0 +1,167 @@
+"""Extracts the drawn sirta_bridge with Magic and adds the poly bodies' capacitance to substrate that Magic leaves out.
+
+Magic extracts a res_generic_po body (poly under poly.res) as a device with no parasitic, so a segment's
+substrate capacitance, which lags the bridge phase, would be missing from the simulated netlist. Each body's
+area and exposed edge are read from the GDS, and its capacitance is put half on each terminal as a plain
+capacitor to VSS, multiplied by the kit's own corner factor for poly over field oxide.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+import kit
+
+CELL = "sirta_bridge"
+PORTS = ("DP", "DN", "YP", "YN", "VSS")
+RESISTOR = "sky130_fd_pr__res_generic_po"
+
+# poly over field oxide: the area term of the kit's sky130_fd_pr__model__parasitic__cap_p2ps (crpf_precision),
+# and the fringe term of the kit's Magic extraction rules for poly over field
+AREA_FF_PER_UM2 = 0.106
+FRINGE_FF_PER_UM = 0.05527
+CORNER_FACTOR = "sw_fox_poly_cap"
+
+MAGIC = """crashbackups stop
+if {{[catch {{
+drc off
+gds read {gds}
+load {cell}
+select top cell
+expand
+puts "UNIT [cif scale out]"
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o {cell}.magic.spice
+}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
+quit -noprompt
+"""
+
+
+def run_magic(gds, folder):
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    script = folder / "extract.tcl"
+    script.write_text(MAGIC.format(gds=gds.resolve(), cell=CELL))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script.resolve())],
+                          cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "extract.log").write_text(done.stdout + done.stderr)
+    if "SCRIPT FINISHED" not in done.stdout:
+        sys.exit(f"magic stopped early; see {folder / 'extract.log'}")
+    unit = float(re.search(r"^UNIT (\S+)", done.stdout, re.M)[1])
+    return (folder / f"{CELL}.ext").read_text(), (folder / f"{CELL}.magic.spice").read_text(), unit
+
+
+def resistor_terminals(ext, unit):
+    """{(x, y) in um of each body's corner: (first terminal, second terminal)} from Magic's device records."""
+    found = {}
+    pattern = rf'^device rsubckt {RESISTOR} (-?\d+) (-?\d+) \S+ \S+ .*?"None" "[^"]+" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"'
+    for x, y, first, second in re.findall(pattern, ext, re.M):
+        found[round(int(x) * unit, 3), round(int(y) * unit, 3)] = (first, second)
+    return found
+
+
+def bodies(gds):
+    """[(corner x, corner y, area um2, exposed edge um)] of every res_generic_po body as drawn."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(CELL)
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    poly = region(kit.POLY)
+    body = poly & region(kit.POLY_RES)
+    heads = poly - body
+    found = []
+    for polygon in body.each():
+        piece = db.Region(polygon)
+        shared = piece.edges() & heads.edges()
+        exposed = (piece.perimeter() - shared.length()) * layout.dbu
+        corner = polygon.bbox().p1
+        found.append((round(corner.x * layout.dbu, 3), round(corner.y * layout.dbu, 3), piece.area() * layout.dbu ** 2, exposed))
+    return found
+
+
+def netlist(magic, ports):
+    """Magic's element lines. Its .subckt line lists no ports, but the labelled nets bear their names."""
+    text = re.sub(r"\n\+", " ", magic)
+    head = re.search(rf"^\.subckt {CELL}\b.*$", text, re.M | re.I)
+    if not head:
+        sys.exit(f"Magic's netlist has no .subckt {CELL}")
+    body = text[head.end():text.lower().index(".ends")]
+    lines = [re.sub(r"\s\$.*$", "", line).strip() for line in body.split("\n")]
+    lines = [line for line in lines if line and not line.startswith("*")]
+    nodes = {node for line in lines for node in line.split()[1:3]}
+    if missing := [port for port in ports if port not in nodes]:
+        sys.exit(f"Magic's netlist has no net {' '.join(missing)}")
+    return lines
+
+
+def device_names(elements):
+    """{(node, node): [names]} of Magic's resistor lines, which come in another order than its device records."""
+    names = {}
+    for line in elements:
+        words = line.split()
+        if len(words) > 3 and words[3] == RESISTOR:
+            names.setdefault(tuple(sorted(words[1:3])), []).append(words[0])
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--gds", default=f"build/gds/{CELL}.gds")
+    parser.add_argument("--out", default=f"build/extraction/{CELL}.spice")
+    args = parser.parse_args()
+    gds, out = Path(args.gds), Path(args.out)
+    folder = out.parent / "magic"
+    folder.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+
+    ext, magic, unit = run_magic(gds, folder)
+    terminals = resistor_terminals(ext, unit)
+    drawn = {(x, y): (area, edge) for x, y, area, edge in bodies(gds)}
+    if set(drawn) != set(terminals):
+        sys.exit(f"{len(terminals)} resistors in Magic's netlist against {len(drawn)} bodies drawn, or at other places")
+    elements = netlist(magic, PORTS)
+
+    # body capacitance, half at each end, named after the segment; a dummy shorted to VSS adds nothing
+    names = device_names(elements)
+    added, total = [], 0.0
+    for place in sorted(drawn):
+        first, second = terminals[place]
+        if first == second:
+            continue
+        area, edge = drawn[place]
+        farads = (area * AREA_FF_PER_UM2 + edge * FRINGE_FF_PER_UM) * 1e-15
+        total += farads
+        if not names.get(pair := tuple(sorted((first, second)))):
+            sys.exit(f"Magic's netlist has no resistor between {first} and {second}")
+        name = names[pair].pop(0)
+        for end, node in (("a", first), ("b", second)):
+            added.append(f"Cbody_{name}_{end} {node} VSS {farads / 2:.6g} m={{{CORNER_FACTOR}}}")
+
+    out.write_text("\n".join([
+        f"* {CELL}, extracted by Magic from {gds} with each res_generic_po body's capacitance to substrate added",
+        f"* poly bodies: {len(added) // 2} segments, {total * 1e15:.2f} fF at the typical corner",
+        f".subckt {CELL} {' '.join(PORTS)}",
+        *elements,
+        *added,
+        f".ends {CELL}",
+        "",
+    ]))
+    print(f"wrote {out}: {len(added) // 2} bodies, {total * 1e15:.1f} fF added to Magic's netlist")
+
+
+if __name__ == "__main__":
+    main()
