@@ -1,4 +1,7 @@
 bridge phase and magnitude against the drive
+* a configuration that lists the bridge alone still needs the drive
+.include $ROOT/cir/sirta_drive.spice
+
 vdd VDD 0 {vdd}
 
 * drive input, as from the retime buffer
@@ -43,9 +46,11 @@ let ref1 = ((tm gt 375.5n) and (tm lt 1374.5n)) - ((tm lt 374.5n) or (tm gt 1375
 let q0 = mean(ip[0,last]*ref0)
 let q1 = mean(ip[0,last]*ref1)
 let mu = q1/(q1 - q0)
+let margin = 0.9 - mu
 echo "phi_deg = $&phi"
 echo "i_ua = $&iua"
 echo "phi_n_deg = $&phn"
 echo "mu_ideal = $&mu"
+echo "mu_margin = $&margin"
 .endc
 .end
