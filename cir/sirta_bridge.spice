@@ -1,5 +1,5 @@
-* the drawn bridge is simulated from its own extraction, which adds each segment's poly-to-substrate
-* capacitance (layout/bridge_extract.py); none is estimated here, because a device the layout lacks fails lvs
+* the drawn bridge is simulated from its own extraction, to which layout/bridge_extract.py adds each
+* segment's poly-to-substrate capacitance. none is estimated here, because a device that the layout lacks fails lvs
 .subckt sirta_bridge DP DN YP YN VSS
 
 * cs
