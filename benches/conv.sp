@@ -29,7 +29,7 @@ xafe vdd 0 clk drvd refd p1d p2d cmpckd rstd bit sirta_afe
 
 .save v(bitout) v(xafe.rst) v(xafe.yp) v(xafe.yn) v(xafe.p1) v(xafe.ref) i(vsupply)
 * the logic's bridges would cut trtol to 1, which makes the run 1.6 times as long
-.option xtrtol=7
+.option xtrtol=7 acct
 .tran 2n 166.45u 0 10n
 
 * reset is released at 2.01 us, so RST falls at the pins 16 whole drive cycles later, at 35.94 us;
