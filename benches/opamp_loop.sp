@@ -27,9 +27,8 @@ vinjn inn yn dc 0 ac -0.5
 
 * op-amp, choppers, integrating capacitors, reset switches, hold, followers
 vopamp vdd vdda 0
-xopamp vdda 0 inp inn oap oan bp bn cmc vcm iopa sirta_opamp
+xopamp vdda 0 inp inn op on bp bn cmc vcm iopa ref sirta_opamp
 xchin vdd 0 ref yp yn sp sn sirta_chopper
-xchout vdd 0 ref oap oan op on sirta_chopper
 xcintp sp on sky130_fd_pr__cap_mim_m3_1 W=107 L=107
 xcintn sn op sky130_fd_pr__cap_mim_m3_1 W=107 L=107
 xrstin rstb rst 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -49,8 +48,6 @@ xwyp yp 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 xwyn yn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 xwsp sp 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 xwsn sn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-xwoap oap 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-xwoan oan 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 xwop op 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 xwon on 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 xwbp bp 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -69,6 +66,9 @@ xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
 * dc paths across c_int for the operating point, open over the measured band
 lholdp sp on 1e6
 lholdn sn op 1e6
+
+* starting point near the intended state, which the op-amp's latched states lie far from
+.nodeset v(op)=0.5 v(on)=0.5 v(inp)=0.5 v(inn)=0.5 v(xopamp.xa)=0.64 v(xopamp.xb)=0.64 v(xopamp.ya)=0.64 v(xopamp.yb)=0.64
 
 * common-mode loop at cmc by blackman's relation: the impedance at cmc with the loop live and with
 * the sense inputs held, T = z_held/z_live - 1
@@ -90,7 +90,7 @@ let vy = v(yp)-v(yn)
 let tdm = -vy/vx
 let tdm_db = db(tdm)
 let tdm_ph = 180/pi*cph(tdm)
-let aol_db = db((v(oap)-v(oan))/vx)
+let aol_db = db((v(op)-v(on))/vx)
 meas ac fdm when tdm_db=0
 meas ac phdm find tdm_ph at=fdm
 meas ac fol when aol_db=0

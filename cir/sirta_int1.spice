@@ -1,11 +1,10 @@
 .subckt sirta_int1 VDD VSS YP YN REF RST VCM IOPA ISF BP BN
 
-* op-amp, its cmfb senses the follower outputs
-XOPAMP VDD VSS YP YN OAP OAN BP BN CMC VCM IOPA sirta_opamp
+* op-amp, its cmfb senses the follower outputs, its output chopper runs on ref
+XOPAMP VDD VSS YP YN OP ON BP BN CMC VCM IOPA REF sirta_opamp
 
-* demodulator and output chopper on the same clock, so the loop stays negative in both states
+* demodulator, on the same clock as the op-amp's own chopper so the loop stays negative in both states
 XCHIN VDD VSS REF YP YN SP SN sirta_chopper
-XCHOUT VDD VSS REF OAP OAN OP ON sirta_chopper
 
 * integrating capacitors, bottom plate on the output side
 XCINTP SP ON sky130_fd_pr__cap_mim_m3_1 W=107 L=107 $ 23 pf
@@ -34,8 +33,6 @@ XWYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff
 XWYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff
 XWSP SP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff
 XWSN SN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff
-XWOAP OAP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff
-XWOAN OAN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff
 XWOP OP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ estimate, 0.25 pf of c_int bottom plate and wiring
 XWON ON VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ estimate, 0.25 pf of c_int bottom plate and wiring
 XWBP BP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff
