@@ -4,39 +4,40 @@
 XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ long l so the tail copies ib within a few percent
 XMR NREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 5 ua into the nmos reference
 XMRN NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, leaves the cmfb tails 0.1 v
-XMON PB NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 ua into the output-stage reference
+XMON PB NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua into the output-stage reference
 XMOB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same l as the output pmos, so their ratio holds
-XMRL NLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua into the load reference
-XMLD NLD NLD SLD VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/16 of a load
-XRLD SLD VSS VSS sky130_fd_pr__res_high_po W=1 L=232 $ 16 load resistors
+
+* load reference, 1/16 of a load with its cascode, fed like the tail
+XMRL NLC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=2 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 ua
+XMRLC NLD VTC NLC VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ tail cascode density, same drain voltage as the tail source
+XMLDC NLD VCN LDD VSS sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.75 nf=1 ad=5.4375 as=5.4375 pd=38.08 ps=38.08 $ load cascode density, same drain voltage as the loads
+XMLD LDD NLD SLD VSS sky130_fd_pr__nfet_01v8 W=10.8 L=2 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 1/16 of a load
+XRLD SLD VSS VSS sky130_fd_pr__res_high_po W=1 L=137.5 $ 16 load resistors
 
 * cascode gates
 * vcp hangs from the tail, so the pair keeps its drain-source voltage whatever the supply
-XMCP VCP VCP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.15 v above the cascode's vsg
-XMCPN VCP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
+XMCP VCP VCP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=0.55 L=1 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ strong inversion, 0.1 to 0.2 v above the cascode's vsg
+XMCPN VCP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua
 XMTB VTC VTC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, leaves 0.15 v across the tail
 XMTBN VTC NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
 XMCNP VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua
-XMCN VCN VCN SCN VSS sky130_fd_pr__nfet_01v8_lvt W=0.8 L=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ the cascode at 4 times its density
-XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1 L=232 $ the load resistor's drop
+XMCN VCN VCN SCN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong inversion, about 0.1 v above the load's vdsat
+XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1 L=179 $ the load resistor's drop
 
 * first stage, telescopic
-XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=800 L=2 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2 $ 20 diode units, 100 ua
-XMTC TAIL VTC TS VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5 nf=20 ad=116 as=116 pd=811.6 ps=811.6 $ cascode, so the tail current does not follow the input common mode
-XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=16 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ moderate inversion for noise, well on vdd for headroom when hot
-XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=16 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ moderate inversion for noise, well on vdd for headroom when hot
-XM1C YA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=0.5 nf=16 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ weak inversion, small vsd
-XM2C YB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=0.5 nf=16 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ weak inversion, small vsd
-XM3C YA VCN SA VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=6 ad=34.8 as=34.8 pd=243.48 ps=243.48 $ moderate inversion, small vds
-XM4C YB VCN SB VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=6 ad=34.8 as=34.8 pd=243.48 ps=243.48 $ moderate inversion, small vds
-XM3 SA NLD RA VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32 $ 40 ua, wide for a small vdsat, degenerated for low noise
-XM4 SB NLD RB VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32 $ 40 ua, wide for a small vdsat, degenerated for low noise
-XR3 RA VSS VSS sky130_fd_pr__res_high_po W=1 L=14.5 $ 0.2 v, its noise current a quarter of the load transistor's undegenerated
-XR4 RB VSS VSS sky130_fd_pr__res_high_po W=1 L=14.5 $ 0.2 v, its noise current a quarter of the load transistor's undegenerated
-XMKA SA NK KA VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the rest of the pair current, under common-mode control
-XMKB SB NK KB VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the rest of the pair current, under common-mode control
-XRKA KA VSS VSS sky130_fd_pr__res_high_po W=1 L=58 $ 0.2 v as in the load
-XRKB KB VSS VSS sky130_fd_pr__res_high_po W=1 L=58 $ 0.2 v as in the load
+XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=760 L=2 nf=38 ad=220.4 as=220.4 pd=1542.04 ps=1542.04 $ 19 diode units, 95 ua
+XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 7 times the cmfb reference diode, 15 ua nominal
+XMTC TAIL VTC TS VDD sky130_fd_pr__pfet_01v8_lvt W=440 L=0.5 nf=22 ad=127.6 as=127.6 pd=892.76 ps=892.76 $ cascode, so the tail current does not follow the input common mode
+XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56 $ weak inversion for noise, well on vdd for headroom when hot
+XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56 $ weak inversion for noise, well on vdd for headroom when hot
+XM1C YA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44 $ weak inversion, short enough to keep the da pole above 100 mhz
+XM2C YB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44 $ weak inversion, short enough to keep the db pole above 100 mhz
+XM3C YA VCN SA VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=87 as=87 pd=608.7 ps=608.7 $ moderate inversion, small vds
+XM4C YB VCN SB VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=87 as=87 pd=608.7 ps=608.7 $ moderate inversion, small vds
+XM3 SA NLD RA VSS sky130_fd_pr__nfet_01v8 W=173 L=2 nf=10 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
+XM4 SB NLD RB VSS sky130_fd_pr__nfet_01v8 W=173 L=2 nf=10 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
+XR3 RA VSS VSS sky130_fd_pr__res_high_po W=1 L=7.5 $ 0.14 v, its noise current well under the undegenerated load's
+XR4 RB VSS VSS sky130_fd_pr__res_high_po W=1 L=7.5 $ 0.14 v, its noise current well under the undegenerated load's
 
 * output chopper, ck high straight
 XCKIN CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,27 +50,25 @@ XSXA YA CKB XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 p
 XSXB YB CKB XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 1.5 kohm at 0.7 v, ss, -40 c, 1.6 v
 
 * first-stage common mode
-* the miller nodes are compared with a copy of the output nmos at its design current
-XMXR REFX IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua
-XMXD REFX REFX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1/12 of the output nmos
+* the miller nodes are compared with a copy of the output nmos at its design current, and the
+* reference side steers part of the tail
+XMXR REFX IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 ua
+XMXD REFX REFX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.95 L=1.5 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ one finger of the output nmos
 XMQT1 QT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
 XMQT2 QT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
-XMQA QP XA QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion
-XMQB QR REFX QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion
-XMQC QP XB QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion
-XMQD QR REFX QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion
-XMQR QR QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same drain voltage as the sense side
-XMQP QP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense mirror
-XMQM NK QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense mirror
-XMKD NK NK KD VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 ua, 4 times into each sink
-XRKD KD VSS VSS sky130_fd_pr__res_high_po W=1 L=232 $ 4 sink resistors
+XMQA QP XA QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
+XMQB QR REFX QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
+XMQC QP XB QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
+XMQD QR REFX QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
+XMQP QP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same drain voltage as the reference side
+XMQR QR QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrored into the tail
 
 * output stage
 * the nmos is driven directly and the pmos through cb, so both carry signal
-XM5P OUTP XA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16 $ 30 ua, moderate inversion keeps xa low when hot
-XM5N OUTN XB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16 $ 30 ua, moderate inversion keeps xb low when hot
-XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 $ 55 ua, fewer than 11 diode units because its drain sits near 1.2 v
-XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 $ 55 ua, fewer than 11 diode units because its drain sits near 1.2 v
+XM5P OUTP XA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 30 ua, moderate inversion keeps xa low when hot
+XM5N OUTN XB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 30 ua, moderate inversion keeps xb low when hot
+XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 55 ua, fewer than 11 diode units because its drain sits near 1.2 v
+XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 55 ua, fewer than 11 diode units because its drain sits near 1.2 v
 XCBA GA XA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
 XCBB GB XB sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
 XRGA PB GA VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kohm, its noise at 500 khz is filtered by cb
@@ -84,10 +83,10 @@ XM7N OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=2
 * r_b in sirta_bias is sky130_fd_pr__res_high_po and the pair's gm follows 1/r_b. cc is a pair of
 * inverted sky130_fd_pr__nfet_01v8_lvt capacitors in series, gates lifted to vdd through a high_po
 * resistor, because the kit's corners move the mim capacitor with r_b but leave the gate oxide alone
-XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ twice cc
-XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ twice cc
-XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ twice cc
-XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ twice cc
+XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
+XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
+XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
+XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
 XRMA VDD CMA VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
 XRMB VDD CMB VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
 XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole
@@ -100,10 +99,10 @@ XMRF VSS VCM REPL REPL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9
 * cmfb, two pairs so a differential swing on the sense inputs gives no common-mode error
 XMT1 CT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 ua
 XMT2 CT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 ua
-XMA1 CA SENP CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, cm loop gain set here
-XMB1 CB REPL CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, cm loop gain set here
-XMA2 CA SENN CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, cm loop gain set here
-XMB2 CB REPL CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, cm loop gain set here
+XMA1 CA SENP CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
+XMB1 CB REPL CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
+XMA2 CA SENN CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
+XMB2 CB REPL CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
 XMPA CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sense side mirror
 XMPB CMC CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sense side mirror
 XMPC CB CB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
