@@ -78,27 +78,22 @@ csenn bn 0 1e-21
 
 .control
 op
+let supply = v(vdd)
+set supply_level = "$&supply"
 let out_cm = (v(op)+v(on))/2
 let cm_error_mv = 1000*(out_cm-v(vcm))
 let opamp_ua = 1e6*i(vopamp)
 print cm_error_mv opamp_ua
 
-* differential loop, P1 high
+* REF high, P1 high
 ac dec 40 10k 1g
-let vx = v(inp)-v(inn)
-let vy = v(yp)-v(yn)
-let tdm = -vy/vx
+let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
 let tdm_db = db(tdm)
 let tdm_ph = 180/pi*cph(tdm)
-let aol_db = db((v(op)-v(on))/vx)
-meas ac fdm when tdm_db=0
-meas ac phdm find tdm_ph at=fdm
-meas ac fol when aol_db=0
-let gbw_mhz = fol/1e6
-let pm_deg = 180+phdm
-print gbw_mhz pm_deg
-
-* common-mode loop, P1 high
+let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
+meas ac fdm_hh when tdm_db=0
+meas ac phdm_hh find tdm_ph at=fdm_hh
+meas ac fol_hh when aol_db=0
 alter @vinjp[acmag]=0
 alter @vinjn[acmag]=0
 alter @icmc[acmag]=1
@@ -110,30 +105,136 @@ ac dec 40 10k 1g
 let tcm = v(cmc)/ac2.zlive - 1
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
-meas ac fcm_high when tcm_db=0
-meas ac phcm_high find tcm_ph at=fcm_high
+meas ac fcm_hh when tcm_db=0
+meas ac phcm_hh find tcm_ph at=fcm_hh
 
-* common-mode loop, P1 low
-alter vp1 dc=0
+* REF low, P1 high
+alter vref dc=0
+alter vp1 dc=$supply_level
+alter @icmc[acmag]=0
 alter @csenp[capacitance]=1e-21
 alter @csenn[capacitance]=1e-21
+alter @vinjp[acmag]=0.5
+alter @vinjn[acmag]=-0.5
 op
+ac dec 40 10k 1g
+let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
+meas ac fdm_lh when tdm_db=0
+meas ac phdm_lh find tdm_ph at=fdm_lh
+meas ac fol_lh when aol_db=0
+alter @vinjp[acmag]=0
+alter @vinjn[acmag]=0
+alter @icmc[acmag]=1
 ac dec 40 10k 1g
 let zlive = v(cmc)
 alter @csenp[capacitance]=1
 alter @csenn[capacitance]=1
 ac dec 40 10k 1g
-let tcm = v(cmc)/ac4.zlive - 1
+let tcm = v(cmc)/ac5.zlive - 1
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
-meas ac fcm_low when tcm_db=0
-meas ac phcm_low find tcm_ph at=fcm_low
+meas ac fcm_lh when tcm_db=0
+meas ac phcm_lh find tcm_ph at=fcm_lh
 
-let phcm = phcm_low
-if ac3.phcm_high < phcm_low
-  let phcm = ac3.phcm_high
+* REF low, P1 low
+alter vref dc=0
+alter vp1 dc=0
+alter @icmc[acmag]=0
+alter @csenp[capacitance]=1e-21
+alter @csenn[capacitance]=1e-21
+alter @vinjp[acmag]=0.5
+alter @vinjn[acmag]=-0.5
+op
+ac dec 40 10k 1g
+let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
+meas ac fdm_ll when tdm_db=0
+meas ac phdm_ll find tdm_ph at=fdm_ll
+meas ac fol_ll when aol_db=0
+alter @vinjp[acmag]=0
+alter @vinjn[acmag]=0
+alter @icmc[acmag]=1
+ac dec 40 10k 1g
+let zlive = v(cmc)
+alter @csenp[capacitance]=1
+alter @csenn[capacitance]=1
+ac dec 40 10k 1g
+let tcm = v(cmc)/ac8.zlive - 1
+let tcm_db = db(tcm)
+let tcm_ph = 180/pi*cph(tcm)
+meas ac fcm_ll when tcm_db=0
+meas ac phcm_ll find tcm_ph at=fcm_ll
+
+* REF high, P1 low
+alter vref dc=$supply_level
+alter vp1 dc=0
+alter @icmc[acmag]=0
+alter @csenp[capacitance]=1e-21
+alter @csenn[capacitance]=1e-21
+alter @vinjp[acmag]=0.5
+alter @vinjn[acmag]=-0.5
+op
+ac dec 40 10k 1g
+let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
+meas ac fdm_hl when tdm_db=0
+meas ac phdm_hl find tdm_ph at=fdm_hl
+meas ac fol_hl when aol_db=0
+alter @vinjp[acmag]=0
+alter @vinjn[acmag]=0
+alter @icmc[acmag]=1
+ac dec 40 10k 1g
+let zlive = v(cmc)
+alter @csenp[capacitance]=1
+alter @csenn[capacitance]=1
+ac dec 40 10k 1g
+let tcm = v(cmc)/ac11.zlive - 1
+let tcm_db = db(tcm)
+let tcm_ph = 180/pi*cph(tcm)
+meas ac fcm_hl when tcm_db=0
+meas ac phcm_hl find tcm_ph at=fcm_hl
+
+* the worst of the four states
+let fol = ac1.fol_hh
+if ac4.fol_lh < fol
+  let fol = ac4.fol_lh
 end
+if ac7.fol_ll < fol
+  let fol = ac7.fol_ll
+end
+if ac10.fol_hl < fol
+  let fol = ac10.fol_hl
+end
+let phdm = ac1.phdm_hh
+if ac4.phdm_lh < phdm
+  let phdm = ac4.phdm_lh
+end
+if ac7.phdm_ll < phdm
+  let phdm = ac7.phdm_ll
+end
+if ac10.phdm_hl < phdm
+  let phdm = ac10.phdm_hl
+end
+let phcm = ac3.phcm_hh
+if ac6.phcm_lh < phcm
+  let phcm = ac6.phcm_lh
+end
+if ac9.phcm_ll < phcm
+  let phcm = ac9.phcm_ll
+end
+if ac12.phcm_hl < phcm
+  let phcm = ac12.phcm_hl
+end
+let gbw_mhz = fol/1e6
+let pm_deg = 180+phdm
 let cm_pm_deg = 180+phcm
-print cm_pm_deg
+print gbw_mhz pm_deg cm_pm_deg
 .endc
 .end
