@@ -89,7 +89,7 @@ def step_deck():
     body = re.sub(r"(?m)^\.(save|meas|tran|end)\b.*$", "", body)
     body += """
 .save v(yp) v(yn) v(ref) v(rst)
-.tran 0.2n 30u 0 0.5n
+.tran 0.2n 38u 0 0.5n
 .control
 run
 set wr_singlescale

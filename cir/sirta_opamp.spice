@@ -26,7 +26,7 @@ XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1 L=179 $ the load resistor's drop
 
 * first stage, telescopic
 XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=760 L=2 nf=38 ad=220.4 as=220.4 pd=1542.04 ps=1542.04 $ 19 diode units, 95 ua
-XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 7 times the cmfb reference diode, 15 ua nominal
+XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 times the cmfb reference diode, 18 ua nominal
 XMTC TAIL VTC TS VDD sky130_fd_pr__pfet_01v8_lvt W=440 L=0.5 nf=22 ad=127.6 as=127.6 pd=892.76 ps=892.76 $ cascode, so the tail current does not follow the input common mode
 XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56 $ weak inversion for noise, well on vdd for headroom when hot
 XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56 $ weak inversion for noise, well on vdd for headroom when hot
@@ -63,12 +63,12 @@ XMQD QR REFX QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64
 XMQP QP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same drain voltage as the reference side
 XMQR QR QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrored into the tail
 
-* output stage
+* output stage, after the chopper
 * the nmos is driven directly and the pmos through cb, so both carry signal
-XM5P OUTP XA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 30 ua, moderate inversion keeps xa low when hot
-XM5N OUTN XB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 30 ua, moderate inversion keeps xb low when hot
-XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 55 ua, fewer than 11 diode units because its drain sits near 1.2 v
-XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 55 ua, fewer than 11 diode units because its drain sits near 1.2 v
+XM5P OUTP XA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 28 ua, 14 fingers of the reference, moderate inversion keeps xa low when hot
+XM5N OUTN XB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 28 ua, 14 fingers of the reference, moderate inversion keeps xb low when hot
+XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
+XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
 XCBA GA XA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
 XCBB GB XB sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
 XRGA PB GA VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kohm, its noise at 500 khz is filtered by cb
@@ -76,40 +76,40 @@ XRGB PB GB VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kohm, its nois
 
 * common-mode sink
 * at full cmfb swing it outpulls the pmos, so outputs stuck high with the pair cut off still recover
-XM7P OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 times the cmc diode, 15 ua nominal, 75 ua at full swing
-XM7N OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 times the cmc diode, 15 ua nominal, 75 ua at full swing
+XM7P OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 times the cmc diode, 15 to 35 ua nominal, above 75 ua at full swing
+XM7N OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 times the cmc diode, 15 to 35 ua nominal, above 75 ua at full swing
 
 * compensation
-* r_b in sirta_bias is sky130_fd_pr__res_high_po and the pair's gm follows 1/r_b. cc is a pair of
-* inverted sky130_fd_pr__nfet_01v8_lvt capacitors in series, gates lifted to vdd through a high_po
-* resistor, because the kit's corners move the mim capacitor with r_b but leave the gate oxide alone
-XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
-XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
-XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
-XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc
+* cc is a pair of inverted sky130_fd_pr__nfet_01v8_lvt capacitors in series, gates lifted to vdd
+* through a high_po resistor, because the kit's corners move the mim capacitor with r_b (high_po in
+* sirta_bias) but leave the gate oxide alone
+XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
+XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
+XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
+XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
 XRMA VDD CMA VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
 XRMB VDD CMB VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
-XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole
-XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole
+XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
+XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
 
 * replica follower
-XMRS REPL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 ua as in the follower cell
-XMRF VSS VCM REPL REPL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as in the follower cell
+XMRS REPL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua, half the follower cell
+XMRF VSS VCM REPL REPL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the follower cell, same vsg
 
 * cmfb, two pairs so a differential swing on the sense inputs gives no common-mode error
-XMT1 CT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 ua
-XMT2 CT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 ua
-XMA1 CA SENP CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
-XMB1 CB REPL CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
-XMA2 CA SENN CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
-XMB2 CB REPL CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here
+XMT1 CT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
+XMT2 CT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
+XMA1 CA SENP CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
+XMB1 CB REPL CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
+XMA2 CA SENN CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
+XMB2 CB REPL CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
 XMPA CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sense side mirror
 XMPB CMC CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sense side mirror
 XMPC CB CB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
 XMPD ND CB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
 XMND ND ND VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
 XMNE CMC ND VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
-XMI0 CMC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a diode unit, 2.5 ua standing current
-XMCM CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 ua, mirrored 6 times into the sinks
+XMI0 CMC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter diode unit, 1.25 ua standing current
+XMCM CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 ua, mirrored 12 times into the sinks
 
 .ends
