@@ -55,12 +55,13 @@ let ron_ohm = 1/({chopper_conductance(opamp)})
 let stage_level_v = v(xopamp.{ya})
 print ron_ohm stage_level_v
 
-* gain from a source in series with the + input, which the noise run refers to
-alter @vinjp[acmag]=1
-alter @vinjn[acmag]=0
+* differential drive for the first stage's gain, then a source in series with the + input,
+* to which the noise run refers
 ac lin 1 1 1
 let a1 = mag((v(xopamp.{ya})-v(xopamp.{yb}))/(v(inp)-v(inn)))
 print a1
+alter @vinjp[acmag]=1
+alter @vinjn[acmag]=0
 set filetype=ascii
 ac lin 3 {NOISE_FREQUENCIES[0]:g} {3 * NOISE_FREQUENCIES[0]:g}
 let out_low = mag(v(op)-v(on))
