@@ -28,8 +28,8 @@ XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1 L=179 $ the load resistor's drop
 XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=760 L=2 nf=38 ad=220.4 as=220.4 pd=1542.04 ps=1542.04 $ 19 diode units, 95 ua
 XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 times the cmfb reference diode, 18 ua nominal
 XMTC TAIL VTC TS VDD sky130_fd_pr__pfet_01v8_lvt W=440 L=0.5 nf=22 ad=127.6 as=127.6 pd=892.76 ps=892.76 $ cascode, so the tail current does not follow the input common mode
-XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56 $ weak inversion for noise, well on vdd for headroom when hot
-XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=1 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56 $ weak inversion for noise, well on vdd for headroom when hot
+XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=204.16 as=204.16 pd=1426.56 ps=1426.56 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
+XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=204.16 as=204.16 pd=1426.56 ps=1426.56 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
 XM1C YA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44 $ weak inversion, short enough to keep the da pole above 100 mhz
 XM2C YB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44 $ weak inversion, short enough to keep the db pole above 100 mhz
 XM3C YA VCN SA VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=87 as=87 pd=608.7 ps=608.7 $ moderate inversion, small vds
