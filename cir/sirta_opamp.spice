@@ -44,10 +44,10 @@ XCKIN CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XCKIP CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XCKDN CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCKDP CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XSWA YA CKD XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 1.5 kohm at 0.7 v, ss, -40 c, 1.6 v
-XSWB YB CKD XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 1.5 kohm at 0.7 v, ss, -40 c, 1.6 v
-XSXA YA CKB XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 1.5 kohm at 0.7 v, ss, -40 c, 1.6 v
-XSXB YB CKB XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 1.5 kohm at 0.7 v, ss, -40 c, 1.6 v
+XSWA YA CKD XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
+XSWB YB CKD XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
+XSXA YA CKB XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
+XSXB YB CKB XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
 
 * first-stage common mode
 * the miller nodes are compared with a copy of the output nmos at its design current, and the
