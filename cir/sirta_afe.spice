@@ -7,9 +7,17 @@ XRETIME VDD VSS CLK DRVD REFD P1D P2D CMPCKD RSTD DRV REF P1 P2 CMPCK RST sirta_
 XDRIVE VDD VSS DRV DP DN sirta_drive
 XBRIDGE DP DN YP YN VSS sirta_bridge
 
-* DRV gets a second chain input as a dummy, because REF drives two choppers and the
-* retime buffers must see equal loads to hold the DRV-to-REF skew over supply
-XDRVLOAD VDD VSS DRV VSS VSS VSS VSS sirta_chopper
+* copy of the op-amp's chopper clock inverters and their switch gates
+* REF drives the demodulator's chain and that inverter pair, DRV the drive chain and this copy,
+* so both retime buffers carry equal loads and the DRV-to-REF skew holds over supply
+XLDI1N LDB DRV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDI1P LDB DRV VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLDI2N LDD LDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDI2P LDD LDB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLDS1 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch gate, channel on vss
+XLDS2 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch gate, channel on vss
+XLDS3 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch gate, channel on vss
+XLDS4 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch gate, channel on vss
 
 * loop filter and quantizer
 XINT1 VDD VSS YP YN REF RST VCM IOPA ISF BP BN sirta_int1
@@ -18,7 +26,7 @@ XCOMP VDD VSS LP LN CMPCK BIT BITB sirta_comp
 
 * wire loads, estimates until extraction
 XWDRV DRV VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff of route to the drive
-XWREF REF VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff of route to both choppers
+XWREF REF VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ estimate, 30 ff of route to the demodulator and the op-amp
 XWYP YP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ estimate, 20 ff from bridge to int1
 XWYN YN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ estimate, 20 ff from bridge to int1
 XWBP BP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ estimate, 20 ff from int1 to int2
