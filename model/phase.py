@@ -110,6 +110,37 @@ def edge_skew(late_edges, early_edges, step):
     return float(np.mean(skews))
 
 
+def level_edges(time, values, level, count):
+    """Rising and falling crossings of level, exactly count of each, or an error.
+
+    A waveform cut short or holding a stray glitch gives another count, and its edges would
+    pair with the wrong neighbours.
+    """
+    rising = crossings(time, values, level, rising=True)
+    falling = crossings(time, values, level, rising=False)
+    if len(rising) != count or len(falling) != count:
+        raise MeasurementError(f"{len(rising)} rising and {len(falling)} falling crossings of {level:.4g} V, "
+                               f"and {count} of each were expected")
+    return rising, falling
+
+
+def window_skew(late_windows, early_windows, step):
+    """Time by which the middles of the late windows follow those of the early ones, less whole steps.
+
+    Each argument is a list of (rising, falling) edge pairs on one grid of step, such as a
+    switch gate's crossings of its switching level. Every edge set is referred to the first early
+    rising set, and a window's middle is the mean of its rising and falling offsets.
+    """
+    if not late_windows or not early_windows:
+        raise MeasurementError("no windows to compare")
+    grid = early_windows[0][0]
+
+    def middle(windows):
+        return np.mean([edge_skew(edges, grid, step) for pair in windows for edges in pair])
+
+    return float(middle(late_windows) - middle(early_windows))
+
+
 def least_gap(early_edges, late_edges):
     """The shortest time from a late edge back to the last early edge before it.
 

@@ -114,3 +114,81 @@ def test_least_gap_takes_the_shortest_in_any_order():
 def test_least_gap_needs_an_earlier_edge():
     with pytest.raises(phase.MeasurementError):
         phase.least_gap([2e-6], [1e-6])
+
+
+def gate(rises, width, rise_time, fall_time, high=1.6, stop=None, step=0.05e-9):
+    """A switch gate as the simulator would give it: linear ramps whose corners are sample points."""
+    corners = [(0.0, 0.0)]
+    for rise in rises:
+        corners += [(rise, 0.0), (rise + rise_time, high), (rise + width, high), (rise + width + fall_time, 0.0)]
+    stop = corners[-1][0] + 10e-9 if stop is None else stop
+    corner_times, corner_levels = np.array(corners).T
+    time = np.union1d(np.arange(0, stop, step), corner_times[corner_times <= stop])
+    return time, np.interp(time, corner_times, corner_levels)
+
+
+def test_level_edges_on_slow_ramps():
+    # 1.3 V of a 1.6 V swing: 13/16 of the way up a rise, 3/16 of the way down a fall
+    rises = 100e-9 + PERIOD * np.arange(3)
+    time, values = gate(rises, 1e-6, rise_time=1.6e-9, fall_time=0.8e-9)
+    rising, falling = phase.level_edges(time, values, 1.3, 3)
+    assert rising == pytest.approx(rises + 1.3e-9, abs=1e-15)
+    assert falling == pytest.approx(rises + 1e-6 + 0.15e-9, abs=1e-15)
+
+
+def test_level_edges_of_a_truncated_gate_fail():
+    rises = 100e-9 + PERIOD * np.arange(3)
+    time, values = gate(rises, 1e-6, 0.2e-9, 0.2e-9, stop=rises[-1] + 0.5e-6)
+    with pytest.raises(phase.MeasurementError, match="3 rising and 2 falling"):
+        phase.level_edges(time, values, 0.8, 3)
+
+
+def test_level_edges_of_a_glitch_fail():
+    time, values = gate([100e-9, 2.1e-6], 1e-6, 0.2e-9, 0.2e-9)
+    values[np.argmin(abs(time - 0.6e-6))] = 0.0
+    with pytest.raises(phase.MeasurementError, match="expected"):
+        phase.level_edges(time, values, 0.8, 2)
+
+
+def test_level_edges_of_a_garbled_gate_fail():
+    time, values = gate([100e-9, 2.1e-6], 1e-6, 0.2e-9, 0.2e-9)
+    values[40] = np.inf
+    with pytest.raises(phase.MeasurementError, match="finite"):
+        phase.level_edges(time, values, 0.8, 2)
+
+
+def test_window_skew_is_the_shift_of_the_middle():
+    step = 125e-9
+    starts = PERIOD * np.arange(4)
+    drive = [(starts + 1e-9, starts + 8 * step + 1.4e-9)]
+    # rising 2 ns and falling 5 ns late on the grid: the middle is 3.5 ns late, less the drive's 1.2 ns
+    switch = [(starts + 5 * step + 2e-9, starts + 13 * step + 5e-9)]
+    assert phase.window_skew(switch, drive, step) == pytest.approx(2.3e-9, abs=1e-15)
+    assert phase.window_skew(drive, switch, step) == pytest.approx(-2.3e-9, abs=1e-15)
+
+
+def test_window_skew_averages_every_window():
+    step = 125e-9
+    starts = PERIOD * np.arange(4)
+    drive = [(starts, starts + 8 * step), (starts + 8 * step + 0.2e-9, starts + 16 * step + 0.2e-9)]
+    straight = (starts + 5 * step + 1e-9, starts + 13 * step + 1e-9)
+    crossed = (starts + 13 * step + 3e-9, starts + 21 * step + 3e-9)
+    assert phase.window_skew([straight, crossed], drive, step) == pytest.approx(1.9e-9, abs=1e-15)
+    assert phase.window_skew([crossed, straight], drive[::-1], step) == pytest.approx(1.9e-9, abs=1e-15)
+
+
+def test_switching_level_leaves_the_middle_of_even_edges():
+    # equal ramps move the rising crossing later and the falling one earlier by the same time
+    step = 125e-9
+    rises = 0.1e-6 + PERIOD * np.arange(3)
+    time, values = gate(rises, 8 * step, 1e-9, 1e-9)
+    drive = [phase.level_edges(time, values, 0.8, 3)]
+    switch = [phase.level_edges(time, values, 1.3, 3)]
+    assert switch[0][0][0] - drive[0][0][0] == pytest.approx(0.3125e-9, abs=1e-15)
+    assert phase.window_skew(switch, drive, step) == pytest.approx(0.0, abs=1e-15)
+
+    # a rise twice as slow as the fall moves the middle by half the difference of the delays
+    time, values = gate(rises, 8 * step, 2e-9, 1e-9)
+    switch = [phase.level_edges(time, values, 1.3, 3)]
+    drive = [phase.level_edges(time, values, 0.8, 3)]
+    assert phase.window_skew(switch, drive, step) == pytest.approx((0.625e-9 - 0.3125e-9) / 2, abs=1e-15)
