@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sirta_ctrl.sv
 
-.PHONY: all rtl rtl-reset rtl-timing design plots test pytest signoff clean
+.PHONY: all rtl rtl-reset rtl-timing design plots gds test pytest signoff clean
 
 # the whole modulator at tt: bitstream mean over 64 drive cycles and supply power
 all: rtl
@@ -38,7 +38,7 @@ rtl-timing: build/rtl/sirta_ctrl_timing_tb.vvp
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  signoff run $$config | tee $$log; \
@@ -56,6 +56,11 @@ design:
 # datasheet plots from schematic runs; needs matplotlib
 plots:
 	$(PYTHON) doc/plots/bridge_phase.py
+	$(PYTHON) doc/plots/drive_layout.py
+
+# every drawn block, as build/gds/{cell}.gds
+gds:
+	$(PYTHON) layout/core.py
 
 clean:
 	rm -rf build
