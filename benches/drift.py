@@ -33,7 +33,7 @@ EDGE_STEP = 20e-12
 EDGE_WINDOW = (0.2e-9, 2.0e-9)
 RON_SUPPLY = 1.6
 RON_CURRENT = 100e-6
-DECK_MINUTES = 15
+DECK_MINUTES = 20
 
 LEAVES = ("sirta_bias", "sirta_retime", "sirta_drive", "sirta_bridge", "sirta_chopper", "sirta_opamp",
           "sirta_sfbuf", "sirta_ota")
