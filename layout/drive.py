@@ -10,7 +10,6 @@ import mos
 RAIL = 0.5
 NMOS_TOP = 5.8
 PMOS_BOTTOM = 8.0
-PMOS_TOP = 13.0
 VDD_RAIL = 13.9
 JUMPER = (6.73, 7.07)
 WELL_BOTTOM = 6.9
@@ -60,11 +59,10 @@ def band(layout, name, chain):
     cell = layout.create_cell(name)
     x = LEFT
     stages = []
-    for index, (stage, (nw, nf), (pw, pf)) in enumerate(chain):
+    for stage, (nw, nf), (pw, pf) in chain:
         nmos = mos.mosfet(cell, "nfet", x, NMOS_TOP - nw, nw, L, nf, gate="top")
         pmos = mos.mosfet(cell, "pfet", x, PMOS_BOTTOM, pw, L, pf, gate="bottom")
-        # the plate spans the nmos alone, and the wide pmos strap carries its own current to it,
-        # which keeps the output's wiring capacitance low
+        # the plate spans the nmos alone, and the pmos strap carries its current along met2
         plate_right = max(nmos.right, nmos.bar[0] + 0.3 + 0.58 + OUTPUT_VIA) + 0.1
         drain_strap(cell, nmos, plate_right)
         drain_strap(cell, pmos, plate_right)

@@ -1,6 +1,5 @@
 """MOS transistors and well taps of sky130A, drawn from the kit's rules (sizes in um)."""
 
-import math
 from dataclasses import dataclass
 
 import kit
@@ -152,13 +151,3 @@ def via1_column(cell, x, y1, y2, width=MET1_STRIP):
     """Via1 cuts down a met1 strip, with met2 over them."""
     cuts(cell, kit.VIA1, 0.15, 0.17, x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085)
     kit.box(cell, kit.MET2, x - width / 2, y1, x + width / 2, y2)
-
-
-def via2_area(cell, x1, y1, x2, y2):
-    """Via2 cuts over a met2 area, with met3 over them."""
-    cuts(cell, kit.VIA2, 0.2, 0.2, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
-    kit.box(cell, kit.MET3, x1, y1, x2, y2)
-
-
-def fingers_for(width, finger):
-    return max(int(math.ceil(width / finger - 1e-9)), 1)
