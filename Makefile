@@ -62,6 +62,7 @@ design:
 # datasheet plots from schematic runs; needs matplotlib
 plots:
 	$(PYTHON) doc/plots/bridge_phase.py
+	$(PYTHON) doc/plots/drive_layout.py
 
 clean:
 	rm -rf build

@@ -1,12 +1,15 @@
-"""Writes build/gds/{cell}.gds for every drawn block."""
+"""Draws every block that has a layout and writes build/gds/{cell}.gds for each."""
 
 import sys
 from pathlib import Path
 
-import bridge
-import kit
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-BLOCKS = (bridge,)
+import bridge  # noqa: E402
+import drive  # noqa: E402
+import kit  # noqa: E402
+
+BLOCKS = (bridge, drive)
 
 
 def main():
