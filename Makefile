@@ -53,7 +53,7 @@ test: rtl rtl-timing pytest signoff
 .PHONY: gds
 gds:
 	$(PYTHON) layout/core.py
-	$(PYTHON) layout/bridge_extract.py
+	$(PYTHON) layout/extract.py sirta_bridge sirta_drive
 
 # design benches of the blocks, at tt
 design:

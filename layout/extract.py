@@ -1,9 +1,13 @@
-"""Extracts the drawn sirta_bridge with Magic and adds the poly bodies' capacitance to substrate that Magic leaves out.
+"""The project's own extraction of the drawn core, which the benches simulate in place of Magic's plain one.
 
-Magic extracts a res_generic_po body (poly under poly.res) as a device with no parasitic, so a segment's
+Magic extracts a res_generic_po body (poly under poly.res) as a device with no parasitic, so a bridge segment's
 substrate capacitance, which lags the bridge phase, would be missing from the simulated netlist. Each body's
 area and exposed edge are read from the GDS, and its capacitance is put half on each terminal as a plain
 capacitor to VSS, multiplied by the kit's own corner factor for poly over field oxide.
+
+The drive and the op-amp are drawn as fingers, which Magic extracts as one device each. Their parallel fingers
+are merged back into one device with m fingers, as the schematic has them, so a whole-modulator run does not
+evaluate each finger on its own. The bridge keeps every unit apart, because each draws its own mismatch.
 """
 
 import argparse
@@ -17,8 +21,12 @@ import klayout.db as db
 
 import kit
 
-CELL = "sirta_bridge"
-PORTS = ("DP", "DN", "YP", "YN", "VSS")
+BRIDGE = "sirta_bridge"
+PORTS = {
+    "sirta_bridge": ("DP", "DN", "YP", "YN", "VSS"),
+    "sirta_drive": ("VDD", "VSS", "DRV", "DP", "DN"),
+    "sirta_opamp": ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SENP", "SENN", "CMC", "VCM", "IB", "CK"),
+}
 RESISTOR = "sky130_fd_pr__res_generic_po"
 
 # poly over field oxide: the area term of the kit's sky130_fd_pr__model__parasitic__cap_p2ps (crpf_precision),
@@ -40,6 +48,7 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
+ext2spice merge {merge}
 extract no resistance
 extract do aliases
 extract all
@@ -49,17 +58,18 @@ quit -noprompt
 """
 
 
-def run_magic(gds, folder):
+def run_magic(gds, cell, folder):
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     script = folder / "extract.tcl"
-    script.write_text(MAGIC.format(gds=gds.resolve(), cell=CELL))
+    merge = "none" if cell == BRIDGE else "aggressive"
+    script.write_text(MAGIC.format(gds=gds.resolve(), cell=cell, merge=merge))
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script.resolve())],
                           cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "extract.log").write_text(done.stdout + done.stderr)
     if "SCRIPT FINISHED" not in done.stdout:
         sys.exit(f"magic stopped early; see {folder / 'extract.log'}")
     unit = float(re.search(r"^UNIT (\S+)", done.stdout, re.M)[1])
-    return (folder / f"{CELL}.ext").read_text(), (folder / f"{CELL}.magic.spice").read_text(), unit
+    return (folder / f"{cell}.ext").read_text(), (folder / f"{cell}.magic.spice").read_text(), unit
 
 
 def resistor_terminals(ext, unit):
@@ -75,7 +85,7 @@ def bodies(gds):
     """[(corner x, corner y, area um2, exposed edge um)] of every res_generic_po body as drawn."""
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(CELL)
+    top = layout.cell(BRIDGE)
 
     def region(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
@@ -93,18 +103,19 @@ def bodies(gds):
     return found
 
 
-def netlist(magic, ports):
-    """Magic's element lines. Its .subckt line lists no ports, but the labelled nets bear their names."""
+def netlist(magic, cell):
+    """Magic's element lines, with flattened names made plain. Its .subckt line lists no ports, but the
+    labelled nets bear their names."""
     text = re.sub(r"\n\+", " ", magic)
-    head = re.search(rf"^\.subckt {CELL}\b.*$", text, re.M | re.I)
+    head = re.search(rf"^\.subckt {cell}\b.*$", text, re.M | re.I)
     if not head:
-        sys.exit(f"Magic's netlist has no .subckt {CELL}")
+        sys.exit(f"Magic's netlist has no .subckt {cell}")
     body = text[head.end():text.lower().index(".ends")]
     lines = [re.sub(r"\s\$.*$", "", line).strip() for line in body.split("\n")]
-    lines = [line for line in lines if line and not line.startswith("*")]
-    nodes = {node for line in lines for node in line.split()[1:3]}
-    if missing := [port for port in ports if port not in nodes]:
-        sys.exit(f"Magic's netlist has no net {' '.join(missing)}")
+    lines = [re.sub(r"[/#]", "_", line) for line in lines if line and not line.startswith("*")]
+    nodes = {node for line in lines for node in line.split()[1:-1] if "=" not in node}
+    if missing := [port for port in PORTS[cell] if port not in nodes]:
+        sys.exit(f"Magic's netlist of {cell} has no net {' '.join(missing)}")
     return lines
 
 
@@ -118,28 +129,18 @@ def device_names(elements):
     return names
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--gds", default=f"build/gds/{CELL}.gds")
-    parser.add_argument("--out", default=f"build/extraction/{CELL}.spice")
-    args = parser.parse_args()
-    gds, out = Path(args.gds), Path(args.out)
-    folder = out.parent / "magic"
-    folder.mkdir(parents=True, exist_ok=True)
-    out.unlink(missing_ok=True)
-
-    ext, magic, unit = run_magic(gds, folder)
+def bridge_bodies(gds, ext, unit, elements):
+    """Capacitor lines for every segment's body, half at each end, and their total in farads at tt."""
     terminals = resistor_terminals(ext, unit)
     drawn = {(x, y): (area, edge) for x, y, area, edge in bodies(gds)}
     if set(drawn) != set(terminals):
         sys.exit(f"{len(terminals)} resistors in Magic's netlist against {len(drawn)} bodies drawn, or at other places")
-    elements = netlist(magic, PORTS)
 
-    # body capacitance, half at each end, named after the segment; a dummy shorted to VSS adds nothing
+    # a dummy shorted to VSS adds nothing
     names = device_names(elements)
     added, total = [], 0.0
     for place in sorted(drawn):
-        first, second = terminals[place]
+        first, second = (re.sub(r"[/#]", "_", node) for node in terminals[place])
         if first == second:
             continue
         area, edge = drawn[place]
@@ -150,17 +151,40 @@ def main():
         name = names[pair].pop(0)
         for end, node in (("a", first), ("b", second)):
             added.append(f"Cbody_{name}_{end} {node} VSS {farads / 2:.6g} m={{{CORNER_FACTOR}}}")
+    return added, total
 
+
+def extract(cell, gds, out):
+    folder = out.parent / "magic" / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+
+    ext, magic, unit = run_magic(gds, cell, folder)
+    elements = netlist(magic, cell)
+    added, note = [], "parallel fingers merged"
+    if cell == BRIDGE:
+        added, total = bridge_bodies(gds, ext, unit, elements)
+        note = f"each res_generic_po body's capacitance to substrate added, {total * 1e15:.2f} fF at tt"
     out.write_text("\n".join([
-        f"* {CELL}, extracted by Magic from {gds} with each res_generic_po body's capacitance to substrate added",
-        f"* poly bodies: {len(added) // 2} segments, {total * 1e15:.2f} fF at the typical corner",
-        f".subckt {CELL} {' '.join(PORTS)}",
+        f"* {cell}, extracted by Magic from {gds}, {note}",
+        f".subckt {cell} {' '.join(PORTS[cell])}",
         *elements,
         *added,
-        f".ends {CELL}",
+        f".ends {cell}",
         "",
     ]))
-    print(f"wrote {out}: {len(added) // 2} bodies, {total * 1e15:.1f} fF added to Magic's netlist")
+    devices = sum(1 for line in elements if line[0] in "Xx")
+    print(f"wrote {out}: {devices} devices, {note}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("cells", nargs="+", choices=sorted(PORTS))
+    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    parser.add_argument("--out", default="build/extraction", help="folder for CELL.spice")
+    args = parser.parse_args()
+    for cell in args.cells:
+        extract(cell, Path(args.gds) / f"{cell}.gds", Path(args.out) / f"{cell}.spice")
 
 
 if __name__ == "__main__":
