@@ -96,9 +96,9 @@ def pattern(high_periods):
     return " ".join(f"{time:.4e} {{vdd*{value}}}" for time, value in points)
 
 
-def schedule():
+def schedule(groups=GROUPS):
     """Per-CLK-period levels of DRV, REF, P1, RST, and the start times of the free cycles."""
-    cycles = START_CYCLES + 3 * GROUPS
+    cycles = START_CYCLES + 3 * groups
     drive, reference, sample, reset = {}, {}, {}, {}
     free = []
     for cycle in range(cycles):
@@ -135,8 +135,11 @@ def edge_marker(drive, reference, free):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def front_end_deck(name, vdd, includes):
-    cycles, drive, reference, sample, reset, free = schedule()
+def front_end_deck(name, vdd, includes, groups=GROUPS, marked=True):
+    """The front end's transient. Unmarked, the edges take the solver's own steps, which places the phase
+    within about 0.01 deg: enough for a spread over samples, not for a slope over supply."""
+    cycles, drive, reference, sample, reset, free = schedule(groups)
+    marker = f"vmark mark 0 pwl({edge_marker(drive, reference, free)})\nrmark mark 0 1meg" if marked else ""
     stop = (cycles * 16 + 1) * CLOCK
     body = f"""
 {includes}
@@ -169,8 +172,7 @@ xint2 vdd 0 bp bn p1 p2 rst vcm iota lp ln sirta_int2
 xwdrv drv 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 xwref ref 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * breakpoints only, joined to nothing of the front end
-vmark mark 0 pwl({edge_marker(drive, reference, free)})
-rmark mark 0 1meg
+{marker}
 .option xtrtol=7
 .save i(vyp) i(vyn) v(xint1.xchin.ckp) v(xint1.xchin.ckn) v(dp) v(dn)
 .tran 1n {stop:.4e} 0 5n
