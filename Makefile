@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sirta_ctrl.sv
 
-.PHONY: all rtl rtl-reset rtl-timing design plots test pytest signoff clean
+.PHONY: all rtl rtl-reset rtl-timing design crossed plots test pytest signoff clean
 
 # the whole modulator at tt: bitstream mean over 64 drive cycles and supply power
 all: rtl
@@ -57,7 +57,19 @@ gds:
 
 # design benches of the blocks, at tt
 design:
-	for bench in int1_step int2_step comp_check; do signoff sim benches/design.toml $$bench --corner tt; done
+	for bench in int1_step int2_step comp_check retime_check opamp_design; do signoff sim benches/design.toml $$bench --corner tt; done
+
+# each block's shortest bench once at the crossed corners of benches/crossed.toml, outside CI;
+# the figures are recorded in doc/notes/crossed-corners.rst
+CROSSED_CORNERS := ss_cold_rclow ss_hot ff_hot_lowv ff_hot_rchigh ff_cold sf_cold fs_hot
+CROSSED_BENCHES := bias_start opamp_loop ota_loop comp_check bridge_phase retime_check
+crossed: gds
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
+	    > build/crossed/$$bench.$$corner.log 2>&1; \
+	  grep -h "^$$bench $$corner" build/crossed/$$bench.$$corner.log || echo "$$bench $$corner: no figures, see build/crossed/$$bench.$$corner.log"; \
+	done; done | tee build/crossed/summary.txt
 
 # datasheet plots from schematic runs; needs matplotlib
 plots:

@@ -5,8 +5,8 @@ from kit import box, cut_array, label, via_stack
 
 # resistor row
 SEGMENTS = 16
-RES_WIDTH = 1.0
-RES_LENGTH = 78.34
+RES_WIDTH = 0.8
+RES_LENGTH = 61.74
 RES_PITCH = 2.0
 DUMMIES = 2
 HEAD = 0.45
@@ -90,12 +90,14 @@ def segment(cell, slot):
     bottom, top = ROW_BOTTOM, ROW_BOTTOM + RES_LENGTH
     box(cell, kit.POLY, left, bottom - HEAD, right, top + HEAD)
     box(cell, kit.POLY_RES, left, bottom, right, top)
+    # two cuts 0.19 apart, the mcon spacing, centred on the segment
+    first = round(left + (RES_WIDTH - 0.53) / 2, 3)
     for low, high in ((bottom - 0.37, bottom - 0.20), (top + 0.20, top + 0.37)):
-        for x in (left + 0.235, left + 0.595):
+        for x in (first, first + 0.36):
             box(cell, kit.LICON, x, low, x + 0.17, high)
             box(cell, kit.MCON, x, low, x + 0.17, high)
-        box(cell, kit.LI, left + 0.155, low - 0.08, right - 0.155, high + 0.08)
-        box(cell, kit.MET1, left + 0.175, low - 0.06, right - 0.175, high + 0.06)
+        box(cell, kit.LI, first - 0.08, low - 0.08, first + 0.61, high + 0.08)
+        box(cell, kit.MET1, first - 0.03, low - 0.06, first + 0.56, high + 0.06)
 
 
 def pad_bottom():

@@ -8,4 +8,4 @@ The poly CD term grows at 1 um, which raises the phase at ff, so the two effects
 The bridge_phase testbench then gives a mean of 0.156 at ff, -40 C and 0.839 at ss, 125 C (schematic, drive and bridge only).
 
 The schematic no longer carries these estimates, because a device that the layout lacks fails LVS.
-The drawn bridge is simulated from its own extraction, whose figures are in the note on the extracted bridge margin.
+The drawn bridge is simulated from its own extraction, whose figures are in the note on the extracted bridge margin, and its segments are now 0.8 um wide for the reason given there.
