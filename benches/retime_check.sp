@@ -32,8 +32,8 @@ ccmpck cmpck 0 30f
 .meas tran p2_3 find v(p2) at=845n
 .meas tran p2_4 find v(p2) at=970n
 .meas tran wrong param='(drv_1 > vdd/2) + (drv_2 < vdd/2) + (drv_3 > vdd/2) + (drv_4 < vdd/2) + (p2_1 > vdd/2) + (p2_2 < vdd/2) + (p2_3 > vdd/2) + (p2_4 < vdd/2)'
-.meas tran clk_to_drv trig v(clk) val={vdd/2} rise=4 targ v(drv) val={vdd/2} rise=1
-.meas tran clk_to_p2 trig v(clk) val={vdd/2} fall=4 targ v(p2) val={vdd/2} rise=1
+.meas tran clk_to_drv trig v(clk) val={vdd/2} rise=4 targ v(drv) val={vdd/2} td=437n rise=1
+.meas tran clk_to_p2 trig v(clk) val={vdd/2} fall=4 targ v(p2) val={vdd/2} td=499n rise=1
 .meas tran clk_to_drv_ns param='clk_to_drv*1e9'
 .meas tran clk_to_p2_ns param='clk_to_p2*1e9'
 .end
