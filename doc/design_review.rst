@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding
 below came with a failing case, and the plan was fixed before the circuits were drawn up. A
 second reading of the plan and the specification found four more cases (S1 to S4), which were
-checked against the circuits as built. The table names the test or run that covers each
-finding today. A finding whose part is not built yet says so.
+checked against the circuits as built. The first transistor-level cut was then reviewed from its
+netlists, benches and a clean-clone CI run (R13 to R17), and the change of R13 by one more reader
+(R18 to R23). The tables name the test or run that covers each finding today. A finding whose
+part is not built yet says so.
 
 Findings of the first review
 ----------------------------
@@ -88,14 +90,14 @@ Findings of the first review
      - medium
      - Identical retime flops and buffers, and one driver chain copied into sirta_drive and
        sirta_chopper with matched loads.
-     - drift (c_per_v and the DRV-to-REF skew at 1.6 and 2.0 V). The row is met at tt and
-       missed at ss_cold and ff_hot, where the chopper step at the op-amp input dominates
-       (signoff/pending).
+     - drift (c_per_v, and the DRV-to-REF skew at 1.6 and 2.0 V where the gates cross VDD/2 and
+       where the demodulator's switches change state) at every corner, in signoff/sirta.toml and
+       on the extracted drive in signoff/sirta_drive.toml.
    * - R12
      - CI took 44 to 74 minutes.
      - medium
-     - mod runs its temperatures in parallel, long sweeps are make targets.
-     - The CI wall time is printed by .ci/run.
+     - Long sweeps are make targets. R17 replaced the parallel temperatures of mod.
+     - .ci/run prints the CI wall time and CPU time.
 
 Cases of the second reading
 ---------------------------
@@ -114,12 +116,12 @@ Cases of the second reading
        the bridge phase by -4 deg at tt and -5.2 deg at ss, 125 C with 2 um resistors, so the
        ideal bitstream mean there reaches 0.917, above the 0.9 limit. The case held.
      - high
-     - Each resistor segment carries the kit's poly-to-substrate capacitance in sirta_bridge,
-       and the resistors are 1 um wide, which also keeps ff, -40 C at 0.156 because the CD
-       term and the substrate load pull in opposite directions. This departs from the plan's
-       2 um minimum (doc/notes/bridge-substrate-load.rst).
-     - bridge_phase with the project's row bridge_mu_ideal at every corner, -40 and 125 C,
-       and mod (mu_cold, mu_hot).
+     - The resistors are 0.8 um wide, because the CD term and the substrate load pull in
+       opposite directions. This departs from the plan's 2 um minimum
+       (doc/notes/bridge-substrate-load.rst, doc/notes/bridge-extracted-margin.rst). The drawn
+       bridge is simulated with its bodies' capacitance (R23).
+     - bridge_phase with the project's row bridge_mu_ideal at every corner, -40 and 125 C, and
+       the mismatch row bridge_mu_mismatch; mod (mu_cold, mu_hot).
    * - S2
      - The CMFB loop of the op-amp passes through the followers, whose load includes the
        second integrator, and opamp_loop held no second integrator. The case held for the plan.
@@ -142,3 +144,90 @@ Cases of the second reading
      - P1 runs from 1 to 14 on the rising-edge flop, CMPCK from 15.5 to 0.5 of the next cycle
        on the inverted-clock flop (doc/datasheet.rst, timing).
      - make rtl-timing, and conv (p1_gap_ns, project row p1_after_ref) at transistor level.
+
+Findings on the first transistor-level cut
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The op-amp's output chopper at its outputs left a step of about the integrator swing
+       across the op-amp inputs at every REF edge, and supply_drift read 1.70 C/V at ss_cold and
+       3.11 C/V at ff_hot.
+     - high
+     - The output chopper sits inside sirta_opamp, between the first stage's loads and the Miller
+       nodes, and sirta_int1 keeps the demodulator alone.
+     - drift at every corner (supply_drift) and the design bench opamp_design, which prints the
+       step at the op-amp inputs after a REF edge in the front end.
+   * - R14
+     - The DRV-to-REF skew moved 118 ps/V at ss_cold and was taken where the gates cross VDD/2,
+       not where the demodulator's switches change state.
+     - medium
+     - Equal final stages and loads for the drive and the demodulator's driver, including the
+       drawn drive's wiring as dummies; the skew is also taken at the switches' level (0.5 V
+       plus the NMOS threshold, both edges, window middles).
+     - drift prints switch_skew_slope_ps_per_v at every corner.
+   * - R15
+     - opamp_loop rebuilds sirta_int1 and could pass on an integrator that no longer exists.
+     - medium
+     - A test compares the bench's integrator with the schematic device by device.
+     - tests/test_int1_rebuild.py (pytest).
+   * - R16
+     - The op-amp's 19 nV/rtHz took the resolution budget to its limit.
+     - high
+     - The input pair returned to weak inversion with low-gm degenerated loads.
+     - opamp_design prints the input noise at 500 kHz and 1.5 MHz at every corner. The noise
+       bench and the resolution row are not built yet (signoff/pending).
+   * - R17
+     - CI failed on a loaded machine: conv and mod timed out.
+     - high
+     - Command benches run their decks one after another, every time-out is at least four times
+       its bench's CPU time, the retime flops were redrawn with half the transistors, and the
+       drive's and op-amp's extracted fingers are merged.
+     - .ci/run prints CPU and wall time; the counts of the whole-modulator transient are in
+       doc/notes/conv-runtime.rst.
+   * - R18
+     - With the chopper inside, the second stage stands outside it, and its offset and noise
+       reach the bridge divided by A1 only.
+     - high
+     - A telescopic first stage with gain-only common-mode sensing.
+     - opamp_design prints A1 at every corner. The second stage's noise over A1 in the model is
+       part of the noise bench, not built yet (signoff/pending).
+   * - R19
+     - After the change DRV carried more retime load than REF.
+     - high
+     - No whole dummy chopper on DRV: a copy of the op-amp's clock inverter pair and switch gates.
+     - tests/test_ref_load_copy.py, and drift's skew slopes at every corner.
+   * - R20
+     - A transmission gate of 4 um devices is kilo-ohms at the first stage's output level.
+     - medium
+     - lvt NMOS switches of 5 um.
+     - opamp_design prints the switch resistance at the first stage's level; opamp_loop takes
+       the worse of both REF states.
+   * - R21
+     - A1 followed VDD through triode common-mode devices whose gates were on VDD.
+     - medium
+     - The first stage's common mode is sensed at the gates of two pairs against a diode fed
+       from IB, and every bias of the stage comes from IB, VCM or the tail.
+     - drift at every corner. A1 still moves with the supply through the pair's well on VDD,
+       down to 167 at ff, 1.6 V, 125 C (doc/notes/crossed-corners.rst).
+   * - R22
+     - The old pair size can't meet 7 nV/rtHz with the first cut's loads.
+     - medium
+     - Degenerated, cascoded loads of low gm and a wide weak-inversion pair.
+     - opamp_design (noise at 500 kHz at every corner).
+   * - R23
+     - Magic's extraction drops the bridge resistors' substrate capacitance.
+     - high
+     - layout/extract.py adds each drawn body's area and fringe capacitance to Magic's netlist,
+       with the kit's corner factor, and the bridge is simulated from it.
+     - bridge_phase prints the capacitance per resistor from the schematic estimate and the
+       extraction side by side, and its rows bridge_mu_ideal and mu_range hold on the extracted
+       bridge at every corner.
