@@ -8,7 +8,7 @@ TEMPERATURES = {"cold": -40, "hot": 125}
 def measure():
     body = spicerun.deck_body(spicerun.ROOT / "benches" / "conv.sp")
     decks = [spicerun.write_deck(f"mod_{name}", body, temp=temp) for name, temp in TEMPERATURES.items()]
-    results = spicerun.run_all(decks, minutes=45)
+    results = spicerun.run_all(decks, minutes=60)
 
     mu = {}
     for (name, temp), deck, (values, failed) in zip(TEMPERATURES.items(), decks, results):

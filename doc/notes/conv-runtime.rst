@@ -6,3 +6,47 @@ The control logic's XSPICE bridges make ngspice reduce trtol from 7 to 1 for the
 The deck now sets xtrtol = 7 and a 10 ns maximum step, and the run takes about 6 minutes alone on the machine (357 s of analysis at tt, against 558 s with trtol 1). In CI, with seven whole-modulator runs side by side on eight cores, each took 8.7 to 11.7 minutes.
 The two settings gave 31 and 32 ones in the 64 cycles at tt (mu 0.485 and 0.500), which is the one-count spread to expect of a modulator whose state is perturbed by the time step.
 Note that the mismatch between ngspice's rejected steps and Icarus, which can't step back, then shows as "time reversal" messages of under a nanosecond at some corners; the command benches count them and fail a run only above 5 ns, because every logic output is retimed at least half a CLK period later.
+
+Counts against the first transistor-level cut
+---------------------------------------------
+
+The whole-modulator transient was to lose two thirds of its time points and device evaluations.
+It lost a third of its device evaluations and none of its time points. The counts come from
+ngspice's statistics (``.option acct``) of conv at tt, 27 C, over the same 166.45 us, and the
+transistor count from the flattened netlist, MOS capacitors included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Iterations
+     - Transistors
+     - Device evaluations (iterations times transistors)
+   * - first cut (six kit flops in sirta_retime, first op-amp, dummy chopper on DRV)
+     - 72,247
+     - 302,495
+     - 416
+     - 125.8 million
+   * - static transmission-gate flops in sirta_retime
+     - 75,668
+     - 282,010
+     - 321
+     - 90.5 million
+   * - this release (op-amp with its chopper inside, DRV's copy of the clock inverters)
+     - 75,932
+     - 282,629
+     - 301
+     - 85.1 million (0.68 of the first cut)
+
+The time points are set by the clock, not by the circuit. ngspice restarts after every
+breakpoint with a tenth of the step before it, and a pulse edge sets two breakpoints 0.2 ns
+apart, so each of the 32 CLK edges of a drive cycle costs some twelve points while the step
+climbs back to the 10 ns limit. A run has about 54 points a CLK period, of which the edges take
+most. A clock source without breakpoints halved the points and gave a wrong bitstream
+(doc/notes/conv-clock-source.rst), so the edges stay and the target of a third is not reached.
+
+The time-outs follow the CPU time instead. On this machine conv at tt took 12.7 CPU-minutes
+(793 s of analysis, with three other cores busy), and its bench allows
+60 minutes. mod runs its two temperatures one after the other, 60 minutes each and 120 for the
+whole, and drift its three supplies one after the other within 40.
