@@ -1,4 +1,4 @@
-* the drawn bridge is simulated from its own extraction, to which layout/bridge_extract.py adds each
+* the drawn bridge is simulated from its own extraction, to which layout/extract.py adds each
 * segment's poly-to-substrate capacitance. none is estimated here, because a device that the layout lacks fails lvs
 .subckt sirta_bridge DP DN YP YN VSS
 

@@ -6,21 +6,27 @@ an 8 MHz clock, and the phase of its output current follows the resistors' tempe
 second-order phase-domain delta-sigma modulator balances that phase between two references 45° apart
 and gives a bitstream whose mean rises with temperature. It runs from 1.6 to 2.0 V over -40 to 125 °C.
 
-This release holds the whole modulator at transistor level (schematics), its control logic in
-SystemVerilog, and the benches that judge it. The model, decimator, trim, layout and system chopping
-are not built yet (see [signoff/pending](signoff/pending)).
+This release holds the whole modulator at transistor level, its control logic in SystemVerilog,
+and the benches that judge it. The bridge, the drive and the first integrator's op-amp are drawn
+(layout/core.py), clean in DRC and LVS, and every bench simulates their extracted netlists. The
+model, decimator, trim, noise bench, system chopping and the logic's flow are not built yet (see
+[signoff/pending](signoff/pending)).
 
 ## Block diagram
 
 ```
  CLK 8 MHz ─► sirta_ctrl (RTL, Icarus in ngspice) ─► DRVD REFD P1D P2D CMPCKD RSTD
                     ▲ BIT                                   │
-                    │                         sirta_retime (one flop and buffer each)
+                    │                     sirta_retime (one static flop and buffer each)
                     │                                       │ DRV REF P1 P2 CMPCK RST
  sirta_drive ─► DP/DN ─► sirta_bridge ─► YP/YN ─► sirta_int1 ─► BP/BN ─► sirta_int2 ─► LP/LN ─► sirta_comp ─► BIT
-                                                  (chopper, op-amp,       (SC integrator     (StrongARM
-                                                   C_int, chopper,         on sirta_ota,      and SR latch)
-                                                   followers)              feedforward)
+ (drawn)                 (drawn)                  │                      (SC integrator     (StrongARM
+                                                  │                       on sirta_ota,      and SR latch)
+                                                  │                       feedforward)
+                                                  └─ sirta_chopper (demodulator on REF), C_int,
+                                                     sirta_opamp (drawn: telescopic first stage,
+                                                     output chopper on REF inside, Miller stage),
+                                                     sirta_sfbuf followers
  sirta_bias: currents and VCM for every block
 ```
 
@@ -56,19 +62,23 @@ bitstream mean and supply power:
 
     make
 
-The tests build everything from source, run the Python tests and the logic benches, run
-`signoff run` on each configuration in signoff/, print the open items, and fail on SIGNOFF FAIL:
+The tests build the logic and the layout from source, run the Python tests and the logic benches,
+run `signoff run` on each configuration in signoff/, print the open items, and fail on SIGNOFF FAIL:
 
     make test
 
 Other targets: `make rtl` (logic only), `make rtl-timing` (every reference setting against the
-timing table), `make design` (the design benches of the blocks at tt).
+timing table), `make gds` (GDS of the drawn blocks in build/gds and their extracted netlists in
+build/extraction), `make design` (the design benches of the blocks at tt), `make crossed` (each
+block's shortest bench at the crossed corners, outside CI) and `make plots` (the datasheet's plots,
+with matplotlib).
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command, which judges every row of the
-specification), ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (its libvvp), the SKY130 PDK
-under $PDK_ROOT, GNU make and Python 3 with NumPy and pytest. Only a run whose last line is
+specification and runs DRC, LVS and extraction), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13
+(its libvvp), Magic and netgen, the SKY130 PDK under $PDK_ROOT, GNU make, and Python 3 with NumPy,
+pytest and the klayout module. The last line of a `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in
 signoff/pending, so it is not a sign-off.
 
@@ -77,9 +87,10 @@ signoff/pending, so it is not a sign-off.
 | Path | Contents |
 |---|---|
 | cir/ | one subcircuit a file: leaf blocks and the parents sirta_int1, sirta_int2, sirta_afe |
-| benches/ | ngspice decks, the command benches mod and drift, design benches (benches/design.toml) |
+| layout/ | klayout.db scripts that draw sirta_bridge, sirta_drive and sirta_opamp, and the extraction script |
+| benches/ | ngspice decks, the command benches mod, drift and frontend, design benches (benches/design.toml) and crossed corners (benches/crossed.toml) |
 | rtl/ | sirta_ctrl.sv, its d_cosim wrapper, the reset and timing testbenches |
 | model/ | phase.py, the phase and edge measurements |
-| signoff/ | sirta.toml, the locked limits, pending |
+| signoff/ | one configuration for the whole modulator and one for each drawn block, the locked limits, pending, attempts |
 | tests/ | pytest cases, tests/cases (inputs written here), tests/faults (deliberate test bugs) |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, plots and their scripts |
