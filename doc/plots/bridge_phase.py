@@ -1,4 +1,4 @@
-"""Draws doc/plots/bridge_phase.png from bridge_phase runs of the schematic (signoff sim)."""
+"""Draws doc/plots/bridge_phase.png from bridge_phase runs of the extracted bridge and drive (signoff sim of the whole-modulator configuration)."""
 
 import re
 import subprocess
@@ -37,7 +37,7 @@ def main():
     bottom.axhline(0.1, color="grey", linewidth=0.8)
     bottom.axhline(0.9, color="grey", linewidth=0.8)
     top.legend(loc="upper right", fontsize=8, ncol=3)
-    top.set_title("sirta_bridge with sirta_drive, schematic", fontsize=9)
+    top.set_title("sirta_bridge with sirta_drive, extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).with_suffix(".png"), dpi=80)
 
