@@ -53,7 +53,7 @@ test: rtl rtl-timing pytest signoff
 .PHONY: gds
 gds:
 	$(PYTHON) layout/core.py
-	$(PYTHON) layout/extract.py sirta_bridge sirta_drive
+	$(PYTHON) layout/extract.py sirta_bridge sirta_drive sirta_opamp
 
 # design benches of the blocks, at tt
 design:

@@ -8,11 +8,11 @@ XMON PB NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.
 XMOB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same l as the output pmos, so their ratio holds
 
 * load reference, 1/16 of a load with its cascode, fed like the tail
-XMRL NLC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=2 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 ua
+XMRL NLC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=2 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 ua
 XMRLC NLD VTC NLC VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ tail cascode density, same drain voltage as the tail source
 XMLDC NLD VCN LDD VSS sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.75 nf=1 ad=5.4375 as=5.4375 pd=38.08 ps=38.08 $ load cascode density, same drain voltage as the loads
 XMLD LDD NLD SLD VSS sky130_fd_pr__nfet_01v8 W=10.8 L=2 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 1/16 of a load
-XRLD SLD VSS VSS sky130_fd_pr__res_high_po W=1 L=137.5 $ 16 load resistors
+XRLD SLD VSS VSS sky130_fd_pr__res_high_po W=1.41 L=194.4 $ 16 load resistors
 
 * cascode gates
 * vcp hangs from the tail, so the pair keeps its drain-source voltage whatever the supply
@@ -22,11 +22,11 @@ XMTB VTC VTC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd
 XMTBN VTC NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
 XMCNP VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua
 XMCN VCN VCN SCN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong inversion, about 0.1 v above the load's vdsat
-XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1 L=179 $ the load resistor's drop
+XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1.41 L=252.9 $ the load resistor's drop
 
 * first stage, telescopic
 XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=760 L=2 nf=38 ad=220.4 as=220.4 pd=1542.04 ps=1542.04 $ 19 diode units, 95 ua
-XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 times the cmfb reference diode, 18 ua nominal
+XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 times the cmfb reference diode, 18 ua nominal
 XMTC TAIL VTC TS VDD sky130_fd_pr__pfet_01v8_lvt W=440 L=0.5 nf=22 ad=127.6 as=127.6 pd=892.76 ps=892.76 $ cascode, so the tail current does not follow the input common mode
 XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=204.16 as=204.16 pd=1426.56 ps=1426.56 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
 XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=204.16 as=204.16 pd=1426.56 ps=1426.56 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
@@ -34,10 +34,10 @@ XM1C YA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=10
 XM2C YB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44 $ weak inversion, short enough to keep the db pole above 100 mhz
 XM3C YA VCN SA VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=87 as=87 pd=608.7 ps=608.7 $ moderate inversion, small vds
 XM4C YB VCN SB VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=87 as=87 pd=608.7 ps=608.7 $ moderate inversion, small vds
-XM3 SA NLD RA VSS sky130_fd_pr__nfet_01v8 W=173 L=2 nf=10 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
-XM4 SB NLD RB VSS sky130_fd_pr__nfet_01v8 W=173 L=2 nf=10 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
-XR3 RA VSS VSS sky130_fd_pr__res_high_po W=1 L=7.5 $ 0.14 v, its noise current well under the undegenerated load's
-XR4 RB VSS VSS sky130_fd_pr__res_high_po W=1 L=7.5 $ 0.14 v, its noise current well under the undegenerated load's
+XM3 SA NLD RA VSS sky130_fd_pr__nfet_01v8 W=172.8 L=2 nf=12 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
+XM4 SB NLD RB VSS sky130_fd_pr__nfet_01v8 W=172.8 L=2 nf=12 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
+XR3 RA VSS VSS sky130_fd_pr__res_high_po W=1.41 L=11.02 $ 0.14 v, its noise current well under the undegenerated load's
+XR4 RB VSS VSS sky130_fd_pr__res_high_po W=1.41 L=11.02 $ 0.14 v, its noise current well under the undegenerated load's
 
 * output chopper, ck high straight
 XCKIN CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,8 +89,8 @@ XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44
 XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
 XRMA VDD CMA VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
 XRMB VDD CMB VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
-XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
-XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1 L=8 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
+XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1.41 L=11.725 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
+XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1.41 L=11.725 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
 
 * replica follower
 XMRS REPL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua, half the follower cell

@@ -7,9 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import bridge  # noqa: E402
 import drive  # noqa: E402
+import opamp  # noqa: E402
 import kit  # noqa: E402
 
-BLOCKS = (bridge, drive)
+BLOCKS = (bridge, drive, opamp)
 
 
 def main():
