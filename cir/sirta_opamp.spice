@@ -1,74 +1,74 @@
 .subckt sirta_opamp VDD VSS INP INN OUTP OUTN SENP SENN CMC VCM IB CK
 
 * bias reference
-XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ long l so the tail copies ib within a few percent
-XMR NREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 5 ua into the nmos reference
-XMRN NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, leaves the cmfb tails 0.1 v
-XMON PB NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua into the output-stage reference
-XMOB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same l as the output pmos, so their ratio holds
+XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2 ad=11.8 as=6 pd=81.18 ps=40.6 $ long l so the tail copies ib within a few percent
+XMR NREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2 ad=11.8 as=6 pd=81.18 ps=40.6 $ 5 ua into the nmos reference
+XMRN NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.95 as=2.95 pd=20.59 ps=20.59 $ weak inversion, leaves the cmfb tails 0.1 v
+XMON PB NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ 2.5 ua into the output-stage reference
+XMOB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.95 as=2.95 pd=20.59 ps=20.59 $ same l as the output pmos, so their ratio holds
 
 * load reference, 1/16 of a load with its cascode, fed like the tail
-XMRL NLC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=2 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 ua
-XMRLC NLD VTC NLC VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ tail cascode density, same drain voltage as the tail source
-XMLDC NLD VCN LDD VSS sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.75 nf=1 ad=5.4375 as=5.4375 pd=38.08 ps=38.08 $ load cascode density, same drain voltage as the loads
-XMLD LDD NLD SLD VSS sky130_fd_pr__nfet_01v8 W=10.8 L=2 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 1/16 of a load
+XMRL NLC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=2 nf=2 ad=4.2 as=8.26 pd=28.6 ps=57.18 $ 3.5 ua
+XMRLC NLD VTC NLC VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=1 ad=4.13 as=4.13 pd=28.59 ps=28.59 $ tail cascode density, same drain voltage as the tail source
+XMLDC NLD VCN LDD VSS sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.75 nf=1 ad=5.5313 as=5.5313 pd=38.09 ps=38.09 $ load cascode density, same drain voltage as the loads
+XMLD LDD NLD SLD VSS sky130_fd_pr__nfet_01v8 W=10.8 L=2 nf=1 ad=3.186 as=3.186 pd=22.19 ps=22.19 $ 1/16 of a load
 XRLD SLD VSS VSS sky130_fd_pr__res_high_po W=1.41 L=194.4 $ 16 load resistors
 
 * cascode gates
 * vcp hangs from the tail, so the pair keeps its drain-source voltage whatever the supply
-XMCP VCP VCP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=0.55 L=1 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ strong inversion, 0.1 to 0.2 v above the cascode's vsg
-XMCPN VCP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua
-XMTB VTC VTC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, leaves 0.15 v across the tail
-XMTBN VTC NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
-XMCNP VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua
-XMCN VCN VCN SCN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong inversion, about 0.1 v above the load's vdsat
+XMCP VCP VCP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=0.55 L=1 nf=1 ad=0.1623 as=0.1623 pd=1.69 ps=1.69 $ strong inversion, 0.1 to 0.2 v above the cascode's vsg
+XMCPN VCP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.59 as=0.59 pd=4.59 ps=4.59 $ 1 ua
+XMTB VTC VTC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.59 as=0.59 pd=4.59 ps=4.59 $ strong inversion, leaves 0.15 v across the tail
+XMTBN VTC NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ 2.5 ua
+XMCNP VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.9 as=5.9 pd=40.59 ps=40.59 $ 2.5 ua
+XMCN VCN VCN SCN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.4425 as=0.4425 pd=3.59 ps=3.59 $ strong inversion, about 0.1 v above the load's vdsat
 XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1.41 L=252.9 $ the load resistor's drop
 
 * first stage, telescopic
-XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=760 L=2 nf=38 ad=220.4 as=220.4 pd=1542.04 ps=1542.04 $ 19 diode units, 95 ua
-XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 times the cmfb reference diode, 18 ua nominal
-XMTC TAIL VTC TS VDD sky130_fd_pr__pfet_01v8_lvt W=440 L=0.5 nf=22 ad=127.6 as=127.6 pd=892.76 ps=892.76 $ cascode, so the tail current does not follow the input common mode
-XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=204.16 as=204.16 pd=1426.56 ps=1426.56 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
-XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=204.16 as=204.16 pd=1426.56 ps=1426.56 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
-XM1C YA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44 $ weak inversion, short enough to keep the da pole above 100 mhz
-XM2C YB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44 $ weak inversion, short enough to keep the db pole above 100 mhz
-XM3C YA VCN SA VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=87 as=87 pd=608.7 ps=608.7 $ moderate inversion, small vds
-XM4C YB VCN SB VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=87 as=87 pd=608.7 ps=608.7 $ moderate inversion, small vds
-XM3 SA NLD RA VSS sky130_fd_pr__nfet_01v8 W=172.8 L=2 nf=12 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
-XM4 SB NLD RB VSS sky130_fd_pr__nfet_01v8 W=172.8 L=2 nf=12 ad=50.17 as=50.17 pd=351.8 ps=351.8 $ 56 ua, wide for a small vdsat
+XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=760 L=2 nf=38 ad=119.8 as=131.4 pd=811.98 ps=893.14 $ 19 diode units, 95 ua
+XMTV TS QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=1 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ 9 times the cmfb reference diode, 18 ua nominal
+XMTC TAIL VTC TS VDD sky130_fd_pr__pfet_01v8_lvt W=440 L=0.5 nf=22 ad=71.8 as=71.8 pd=487.18 ps=487.18 $ cascode, so the tail current does not follow the input common mode
+XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=105.6 as=131.12 pd=713.6 ps=891.92 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
+XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=704 L=1.1 nf=32 ad=105.6 as=105.6 pd=713.6 ps=713.6 $ weak inversion for noise, well on vdd for headroom when hot, 1.1 um for gain when hot
+XM1C YA VCP DA VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=54 as=59.8 pd=365.4 ps=405.98 $ weak inversion, short enough to keep the da pole above 100 mhz
+XM2C YB VCP DB VDD sky130_fd_pr__pfet_01v8_lvt W=360 L=0.75 nf=18 ad=54 as=59.8 pd=365.4 ps=405.98 $ weak inversion, short enough to keep the db pole above 100 mhz
+XM3C YA VCN SA VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=47.9 as=47.9 pd=324.79 ps=324.79 $ moderate inversion, small vds
+XM4C YB VCN SB VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.75 nf=15 ad=47.9 as=47.9 pd=324.79 ps=324.79 $ moderate inversion, small vds
+XM3 SA NLD RA VSS sky130_fd_pr__nfet_01v8 W=172.8 L=2 nf=12 ad=25.92 as=50.976 pd=176.4 ps=352.68 $ 56 ua, wide for a small vdsat
+XM4 SB NLD RB VSS sky130_fd_pr__nfet_01v8 W=172.8 L=2 nf=12 ad=25.92 as=50.976 pd=176.4 ps=352.68 $ 56 ua, wide for a small vdsat
 XR3 RA VSS VSS sky130_fd_pr__res_high_po W=1.41 L=11.02 $ 0.14 v, its noise current well under the undegenerated load's
 XR4 RB VSS VSS sky130_fd_pr__res_high_po W=1.41 L=11.02 $ 0.14 v, its noise current well under the undegenerated load's
 
 * output chopper, ck high straight
-XCKIN CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCKIP CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XCKDN CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCKDP CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XSWA YA CKD XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
-XSWB YB CKD XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
-XSXA YA CKB XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
-XSXB YB CKB XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
+XCKIN CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.295 as=0.295 pd=2.59 ps=2.59
+XCKIP CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.7375 as=0.7375 pd=5.59 ps=5.59
+XCKDN CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.295 as=0.295 pd=2.59 ps=2.59
+XCKDP CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.7375 as=0.7375 pd=5.59 ps=5.59
+XSWA YA CKD XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
+XSWB YB CKD XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
+XSXA YA CKB XB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
+XSXB YB CKB XA VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ lvt, 350 ohm at the stage output level of 0.58 v, ss, -40 c, 1.6 v
 
 * first-stage common mode
 * the miller nodes are compared with a copy of the output nmos at its design current, and the
 * reference side steers part of the tail
-XMXR REFX IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 ua
-XMXD REFX REFX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.95 L=1.5 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ one finger of the output nmos
-XMQT1 QT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
-XMQT2 QT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
-XMQA QP XA QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
-XMQB QR REFX QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
-XMQC QP XB QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
-XMQD QR REFX QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion
-XMQP QP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same drain voltage as the reference side
-XMQR QR QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrored into the tail
+XMXR REFX IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.72 as=4.72 pd=32.59 ps=32.59 $ 2 ua
+XMXD REFX REFX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.95 L=1.5 nf=1 ad=0.5753 as=0.5753 pd=4.49 ps=4.49 $ one finger of the output nmos
+XMQT1 QT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ 2.5 ua
+XMQT2 QT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ 2.5 ua
+XMQA QP XA QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.72 as=2.4 pd=32.59 ps=16.3 $ weak inversion
+XMQB QR REFX QT1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.72 as=2.4 pd=32.59 ps=16.3 $ weak inversion
+XMQC QP XB QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.72 as=2.4 pd=32.59 ps=16.3 $ weak inversion
+XMQD QR REFX QT2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.72 as=2.4 pd=32.59 ps=16.3 $ weak inversion
+XMQP QP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.18 as=1.18 pd=8.59 ps=8.59 $ same drain voltage as the reference side
+XMQR QR QR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.18 as=1.18 pd=8.59 ps=8.59 $ mirrored into the tail
 
 * output stage, after the chopper
 * the nmos is driven directly and the pmos through cb, so both carry signal
-XM5P OUTP XA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 28 ua, 14 fingers of the reference, moderate inversion keeps xa low when hot
-XM5N OUTN XB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=7.917 as=7.917 pd=62.72 ps=62.72 $ 28 ua, 14 fingers of the reference, moderate inversion keeps xb low when hot
-XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
-XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=40.6 as=40.6 pd=285.8 ps=285.8 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
+XM5P OUTP XA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=4.095 as=4.6605 pd=31.5 ps=35.98 $ 28 ua, 14 fingers of the reference, moderate inversion keeps xa low when hot
+XM5N OUTN XB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=4.095 as=4.6605 pd=31.5 ps=35.98 $ 28 ua, 14 fingers of the reference, moderate inversion keeps xb low when hot
+XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=21 as=25.06 pd=143 ps=171.58 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
+XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=21 as=25.06 pd=143 ps=171.58 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
 XCBA GA XA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
 XCBB GB XB sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
 XRGA PB GA VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kohm, its noise at 500 khz is filtered by cb
@@ -76,40 +76,40 @@ XRGB PB GB VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kohm, its nois
 
 * common-mode sink
 * at full cmfb swing it outpulls the pmos, so outputs stuck high with the pair cut off still recover
-XM7P OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 times the cmc diode, 15 to 35 ua nominal, above 75 ua at full swing
-XM7N OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 times the cmc diode, 15 to 35 ua nominal, above 75 ua at full swing
+XM7P OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.54 as=3.54 pd=24.59 ps=24.59 $ 12 times the cmc diode, 15 to 35 ua nominal, above 75 ua at full swing
+XM7N OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.54 as=3.54 pd=24.59 ps=24.59 $ 12 times the cmc diode, 15 to 35 ua nominal, above 75 ua at full swing
 
 * compensation
 * cc is a pair of inverted sky130_fd_pr__nfet_01v8_lvt capacitors in series, gates lifted to vdd
 * through a high_po resistor, because the kit's corners move the mim capacitor with r_b (high_po in
 * sirta_bias) but leave the gate oxide alone
-XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
-XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
-XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
-XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ twice cc, gbw near 40 mhz at tt
+XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ twice cc, gbw near 40 mhz at tt
+XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ twice cc, gbw near 40 mhz at tt
+XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ twice cc, gbw near 40 mhz at tt
+XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ twice cc, gbw near 40 mhz at tt
 XRMA VDD CMA VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
 XRMB VDD CMB VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
 XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1.41 L=11.725 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
 XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1.41 L=11.725 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
 
 * replica follower
-XMRS REPL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 ua, half the follower cell
-XMRF VSS VCM REPL REPL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the follower cell, same vsg
+XMRS REPL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.9 as=5.9 pd=40.59 ps=40.59 $ 2.5 ua, half the follower cell
+XMRF VSS VCM REPL REPL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.95 as=2.95 pd=20.59 ps=20.59 $ half the follower cell, same vsg
 
 * cmfb, two pairs so a differential swing on the sense inputs gives no common-mode error
-XMT1 CT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
-XMT2 CT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua
-XMA1 CA SENP CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
-XMB1 CB REPL CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
-XMA2 CA SENN CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
-XMB2 CB REPL CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
-XMPA CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sense side mirror
-XMPB CMC CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sense side mirror
-XMPC CB CB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
-XMPD ND CB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
-XMND ND ND VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
-XMNE CMC ND VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side mirror
-XMI0 CMC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter diode unit, 1.25 ua standing current
-XMCM CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 ua, mirrored 12 times into the sinks
+XMT1 CT1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ 2.5 ua
+XMT2 CT2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ 2.5 ua
+XMA1 CA SENP CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.18 as=0.6 pd=8.59 ps=4.3 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
+XMB1 CB REPL CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.18 as=0.6 pd=8.59 ps=4.3 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
+XMA2 CA SENN CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.18 as=0.6 pd=8.59 ps=4.3 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
+XMB2 CB REPL CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.18 as=0.6 pd=8.59 ps=4.3 $ strong inversion, cm loop gain set here, leaves the tail 0.1 v when hot
+XMPA CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.95 as=1.5 pd=20.59 ps=10.3 $ sense side mirror
+XMPB CMC CA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.95 as=1.5 pd=20.59 ps=10.3 $ sense side mirror
+XMPC CB CB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.95 as=1.5 pd=20.59 ps=10.3 $ reference side mirror
+XMPD ND CB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.95 as=1.5 pd=20.59 ps=10.3 $ reference side mirror
+XMND ND ND VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.95 as=2.95 pd=20.59 ps=20.59 $ reference side mirror
+XMNE CMC ND VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.95 as=2.95 pd=20.59 ps=20.59 $ reference side mirror
+XMI0 CMC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.95 as=2.95 pd=20.59 ps=20.59 $ a quarter diode unit, 1.25 ua standing current
+XMCM CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.295 as=0.295 pd=2.59 ps=2.59 $ 1.25 ua, mirrored 12 times into the sinks
 
 .ends
