@@ -5,6 +5,15 @@ opamp_loop: first-integrator loops with the real bridge, drive and bias
 * and its common-mode loop at CMC
 .include $ROOT/cir/sirta_int2.spice
 
+* a configuration that lists the op-amp alone still needs the other leaves; the drawn ones come
+* from their own extractions (make gds), as in the configuration that lists them all
+.include $ROOT/cir/sirta_bias.spice
+.include $ROOT/cir/sirta_chopper.spice
+.include $ROOT/cir/sirta_sfbuf.spice
+.include $ROOT/cir/sirta_ota.spice
+.include $ROOT/build/extraction/sirta_drive.spice
+.include $ROOT/build/extraction/sirta_bridge.spice
+
 vsupply vdd 0 {vdd}
 
 * bias, drive held high, bridge, comparator bias returned to vdd

@@ -12,7 +12,22 @@ XMRL NLC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=2 nf=2 ad=4.2 as=8.26 pd=
 XMRLC NLD VTC NLC VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=1 ad=4.13 as=4.13 pd=28.59 ps=28.59 $ tail cascode density, same drain voltage as the tail source
 XMLDC NLD VCN LDD VSS sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.75 nf=1 ad=5.5313 as=5.5313 pd=38.09 ps=38.09 $ load cascode density, same drain voltage as the loads
 XMLD LDD NLD SLD VSS sky130_fd_pr__nfet_01v8 W=10.8 L=2 nf=1 ad=3.186 as=3.186 pd=22.19 ps=22.19 $ 1/16 of a load
-XRLD SLD VSS VSS sky130_fd_pr__res_high_po W=1.41 L=194.4 $ 16 load resistors
+XRLD1 SLD RLD1 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02 $ 16 load resistors in series, each drawn as xr3
+XRLD2 RLD1 RLD2 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD3 RLD2 RLD3 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD4 RLD3 RLD4 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD5 RLD4 RLD5 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD6 RLD5 RLD6 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD7 RLD6 RLD7 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD8 RLD7 RLD8 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD9 RLD8 RLD9 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD10 RLD9 RLD10 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD11 RLD10 RLD11 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD12 RLD11 RLD12 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD13 RLD12 RLD13 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD14 RLD13 RLD14 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD15 RLD14 RLD15 VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
+XRLD16 RLD15 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=11.02
 
 * cascode gates
 * vcp hangs from the tail, so the pair keeps its drain-source voltage whatever the supply
@@ -22,7 +37,16 @@ XMTB VTC VTC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.59 as=0.59 pd
 XMTBN VTC NREF VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ 2.5 ua
 XMCNP VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.9 as=5.9 pd=40.59 ps=40.59 $ 2.5 ua
 XMCN VCN VCN SCN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.4425 as=0.4425 pd=3.59 ps=3.59 $ strong inversion, about 0.1 v above the load's vdsat
-XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=1.41 L=252.9 $ the load resistor's drop
+XRCN1 SCN RCN1 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2 $ the load resistor's drop, 10 in series
+XRCN2 RCN1 RCN2 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN3 RCN2 RCN3 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN4 RCN3 RCN4 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN5 RCN4 RCN5 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN6 RCN5 RCN6 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN7 RCN6 RCN7 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN8 RCN7 RCN8 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN9 RCN8 RCN9 VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
+XRCN10 RCN9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=24.2
 
 * first stage, telescopic
 XMT TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=760 L=2 nf=38 ad=119.8 as=131.4 pd=811.98 ps=893.14 $ 19 diode units, 95 ua
@@ -71,8 +95,38 @@ XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=21 as=25.06 
 XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=21 as=25.06 pd=143 ps=171.58 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
 XCBA GA XA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
 XCBB GB XB sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
-XRGA PB GA VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kohm, its noise at 500 khz is filtered by cb
-XRGB PB GB VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kohm, its noise at 500 khz is filtered by cb
+XRGA1 PB RGA1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15 $ about 400 kohm in 16 pieces, its noise at 500 khz is filtered by cb
+XRGA2 RGA1 RGA2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA3 RGA2 RGA3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA4 RGA3 RGA4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA5 RGA4 RGA5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA6 RGA5 RGA6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA7 RGA6 RGA7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA8 RGA7 RGA8 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA9 RGA8 RGA9 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA10 RGA9 RGA10 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA11 RGA10 RGA11 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA12 RGA11 RGA12 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA13 RGA12 RGA13 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA14 RGA13 RGA14 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA15 RGA14 RGA15 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGA16 RGA15 GA VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB1 PB RGB1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15 $ about 400 kohm in 16 pieces, its noise at 500 khz is filtered by cb
+XRGB2 RGB1 RGB2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB3 RGB2 RGB3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB4 RGB3 RGB4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB5 RGB4 RGB5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB6 RGB5 RGB6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB7 RGB6 RGB7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB8 RGB7 RGB8 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB9 RGB8 RGB9 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB10 RGB9 RGB10 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB11 RGB10 RGB11 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB12 RGB11 RGB12 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB13 RGB12 RGB13 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB14 RGB13 RGB14 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB15 RGB14 RGB15 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRGB16 RGB15 GB VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
 
 * common-mode sink
 * at full cmfb swing it outpulls the pmos, so outputs stuck high with the pair cut off still recover
@@ -87,8 +141,22 @@ XCC1A XA CMA XA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62
 XCC2A ZA CMA ZA VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ twice cc, gbw near 40 mhz at tt
 XCC1B XB CMB XB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ twice cc, gbw near 40 mhz at tt
 XCC2B ZB CMB ZB VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=20 nf=2 ad=10.62 as=10.62 pd=73.18 ps=73.18 $ twice cc, gbw near 40 mhz at tt
-XRMA VDD CMA VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
-XRMB VDD CMB VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 kohm, corner near 100 khz, settles in microseconds
+XRMA1 VDD RMA1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15 $ about 200 kohm in 8 pieces, corner near 100 khz, settles in microseconds
+XRMA2 RMA1 RMA2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMA3 RMA2 RMA3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMA4 RMA3 RMA4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMA5 RMA4 RMA5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMA6 RMA5 RMA6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMA7 RMA6 RMA7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMA8 RMA7 CMA VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMB1 VDD RMB1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15 $ about 200 kohm in 8 pieces, corner near 100 khz, settles in microseconds
+XRMB2 RMB1 RMB2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMB3 RMB2 RMB3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMB4 RMB3 RMB4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMB5 RMB4 RMB5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMB6 RMB5 RMB6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMB7 RMB6 RMB7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
+XRMB8 RMB7 CMB VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
 XRZA ZA OUTP VSS sky130_fd_pr__res_high_po W=1.41 L=11.725 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
 XRZB ZB OUTN VSS sky130_fd_pr__res_high_po W=1.41 L=11.725 $ above 1/gm2, zero into the left half plane below the second pole, longer puts rz*c_x in band
 

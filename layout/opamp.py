@@ -44,7 +44,6 @@ RPM_AROUND = 0.2
 RPM_WIDTH = 1.27
 PSDM_AROUND = 0.11
 NPC_AROUND = 0.095
-SEGMENT = 25.3
 
 # MIM capacitor
 PLATE_MARGIN = 0.2
@@ -186,13 +185,26 @@ def own_well(layout, title, name):
     return Unit(cell, offset + TAP_WIDTH, device.bottom, device.top, terminals)
 
 
-def resistor(layout, title, name, segments):
-    """A res_high_po as a string of equal segments side by side, joined head to head on met1."""
-    model, nets, parameters = DEVICES[name]
-    w, total = parameters["W"], parameters["L"]
-    length = mos.snap(total / segments)
-    if abs(length * segments - total) > 0.01:
-        raise ValueError(f"{name}: {segments} segments of {length} um are not {total} um")
+def string(name):
+    """The schematic's pieces of a res_high_po, in series order."""
+    if name in DEVICES:
+        return [name]
+    pieces = sorted((key for key in DEVICES if re.fullmatch(name + r"\d+", key)), key=lambda key: int(key[len(name):]))
+    for first, second in zip(pieces, pieces[1:]):
+        if DEVICES[first][1][1] != DEVICES[second][1][0]:
+            raise ValueError(f"{first} and {second} are not in series")
+    return pieces
+
+
+def resistor(layout, title, name):
+    """A res_high_po string, its pieces side by side and joined head to head on met1."""
+    pieces = string(name)
+    sizes = {(DEVICES[piece][2]["W"], DEVICES[piece][2]["L"]) for piece in pieces}
+    if len(sizes) != 1:
+        raise ValueError(f"{name}: pieces of different sizes {sizes}")
+    (w, length), = sizes
+    nets = (DEVICES[pieces[0]][1][0], DEVICES[pieces[-1]][1][1])
+    segments = len(pieces)
     cell = layout.create_cell(title)
     pitch = w + RES_PITCH_SPACE
     centres = [round(w / 2 + index * pitch, 3) for index in range(segments)]
@@ -260,8 +272,8 @@ PAIR = (["XM1"] * 2 + ["XM2"] * 4 + ["XM1"] * 2) * 4
 LOADS = [["XM3", "XM3"], ["XM4", "XM4"]] * 3
 ROWS = [
     ("mim", [("mim", "XCBA")], [("mim", "XCBB")]),
-    ("res", [("res", "XR3", 1), ("res", "XRZA", 1), ("res", "XRGA", 16), ("res", "XRMA", 8), ("res", "XRLD", 8)],
-            [("res", "XR4", 1), ("res", "XRZB", 1), ("res", "XRGB", 16), ("res", "XRMB", 8), ("res", "XRCN", 10)]),
+    ("res", [("res", "XR3"), ("res", "XRZA"), ("res", "XRGA"), ("res", "XRMA"), ("res", "XRLD")],
+            [("res", "XR4"), ("res", "XRZB"), ("res", "XRGB"), ("res", "XRMB"), ("res", "XRCN")]),
     ("n", [["XCC2A"], ["XCC2A"]], [["XCC2B"], ["XCC2B"]]),
     ("n", [["XCC1A"], ["XCC1A"]], [["XCC1B"], ["XCC1B"]]),
     ("n", [["XM5P"] * 14, ["XMXD"], ["XMQA", "XMQB"], ["XMA1", "XMB1"], ["XSWA"], ["XSXA"], ["XCKIN"]],
@@ -287,7 +299,7 @@ def build(layout, item, title):
     if isinstance(item, list):
         return island(layout, title, item)
     if item[0] == "res":
-        return resistor(layout, title, item[1], item[2])
+        return resistor(layout, title, item[1])
     if item[0] == "mim":
         return mim(layout, title, item[1])
     return own_well(layout, title, item[1])
@@ -298,7 +310,8 @@ def check_fingers():
     drawn = {}
     for _, left, right in ROWS:
         for item in left + right:
-            for name in (item if isinstance(item, list) else [item[1]]):
+            names = item if isinstance(item, list) else string(item[1]) if item[0] == "res" else [item[1]]
+            for name in names:
                 drawn[name] = drawn.get(name, 0) + 1
     for name, (model, _, parameters) in DEVICES.items():
         wanted = int(parameters.get("nf", 1)) if "fet" in model else 1
