@@ -93,8 +93,8 @@ XM5P OUTP XA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=4.095 as=
 XM5N OUTN XB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27.3 L=1.5 nf=14 ad=4.095 as=4.6605 pd=31.5 ps=35.98 $ 28 ua, 14 fingers of the reference, moderate inversion keeps xb low when hot
 XM6P OUTP GA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=21 as=25.06 pd=143 ps=171.58 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
 XM6N OUTN GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=1 nf=10 ad=21 as=25.06 pd=143 ps=171.58 $ 44 ua, 14 times its reference, about 15 ua more than the nmos
-XCBA GA XA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
-XCBB GB XB sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate
+XCBA XA GA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate, top plate on the miller node to keep the bottom plate's substrate capacitance off it
+XCBB XB GB sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pf against the pmos gate, top plate on the miller node to keep the bottom plate's substrate capacitance off it
 XRGA1 PB RGA1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15 $ about 400 kohm in 16 pieces, its noise at 500 khz is filtered by cb
 XRGA2 RGA1 RGA2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15
 XRGA3 RGA2 RGA3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.15

@@ -15,6 +15,8 @@ from kit import box
 
 SCHEMATIC = Path(__file__).resolve().parents[1] / "cir" / "sirta_opamp.spice"
 POWER = ("VDD", "VSS")
+MIRRORED = [("INP", "INN"), ("OUTP", "OUTN"), ("SENP", "SENN"), ("DA", "DB"), ("YA", "YB"), ("SA", "SB"), ("RA", "RB"),
+            ("XA", "XB"), ("GA", "GB"), ("ZA", "ZB"), ("CMA", "CMB"), ("QT1", "QT2"), ("CT1", "CT2")]
 
 # island of fingers
 UNIT_GAP = 1.0
@@ -276,12 +278,12 @@ ROWS = [
             [("res", "XR4"), ("res", "XRZB"), ("res", "XRGB"), ("res", "XRMB"), ("res", "XRCN")]),
     ("n", [["XCC2A"], ["XCC2A"]], [["XCC2B"], ["XCC2B"]]),
     ("n", [["XCC1A"], ["XCC1A"]], [["XCC1B"], ["XCC1B"]]),
-    ("n", [["XM5P"] * 14, ["XMXD"], ["XMQA", "XMQB"], ["XMA1", "XMB1"], ["XSWA"], ["XSXA"], ["XCKIN"]],
-          [["XM5N"] * 14, ["XMQC", "XMQD"], ["XMA2", "XMB2"], ["XSWB"], ["XSXB"], ["XCKDN"], ("well", "XMRF")]),
-    ("n", [["XM7P"], ["XMRN"], ["XMON"], ["XMCPN"], ["XMQT1"], ["XMT1"], ["XMND"], ["XMCM"]],
-          [["XM7N"], ["XMTBN"], ["XMQT2"], ["XMT2"], ["XMNE"]]),
+    ("n", [["XMXD"], ["XMQA", "XMQB"], ["XMA1", "XMB1"], ["XSWA"], ["XSXA"], ["XCKIN"]],
+          [["XMQC", "XMQD"], ["XMA2", "XMB2"], ["XSWB"], ["XSXB"], ["XCKDN"], ("well", "XMRF")]),
+    ("n", [["XMRN"], ["XMON"], ["XMCPN"], ["XMQT1"], ["XMT1"], ["XMND"], ["XMCM"]],
+          [["XMTBN"], ["XMQT2"], ["XMT2"], ["XMNE"]]),
     ("n", LOADS + [["XMLD"]], LOADS + [["XMCN"]]),
-    ("n", [["XM3C"] * 15, ["XMLDC"]], [["XM4C"] * 15]),
+    ("n", [["XM3C"] * 15, ["XMLDC"], ["XM5P"] * 14, ["XM7P"]], [["XM4C"] * 15, ["XM5N"] * 14, ["XM7N"]]),
     ("p", [["XM6P"] * 10, ["XMOB"], ["XMQP"], ["XMPA", "XMPB"], ["XMCP"], ["XCKIP"]],
           [["XM6N"] * 10, ["XMQR"], ["XMPC", "XMPD"], ["XMTB"], ["XCKDP"]]),
     ("p", [["XM1C"] * 18], [["XM2C"] * 18]),
@@ -383,20 +385,33 @@ def halves(placed, inner):
 
 
 def spine(found):
-    """{net: (x, width)} for every net that reaches more than one half-channel, ordered by where it is used."""
+    """{net: (x, width)} for every net that reaches more than one half-channel.
+
+    Nets of the two halves take columns mirrored about the axis, the rest the middle, each in the order
+    of where it is used.
+    """
     reach, spread = {}, {}
     for nets in found.values():
         for net, xs in nets.items():
             reach[net] = reach.get(net, 0) + 1
             spread.setdefault(net, []).extend(xs)
-    nets = sorted((net for net in reach if reach[net] > 1), key=lambda net: sum(spread[net]) / len(spread[net]))
-    widths = [POWER_COLUMN if net in POWER else COLUMN for net in nets]
-    total = sum(widths) + COLUMN_SPACE * (len(nets) - 1)
+    wired = {net for net in reach if reach[net] > 1}
+    mean = {net: sum(spread[net]) / len(spread[net]) for net in wired}
+    pairs = sorted((pair for pair in MIRRORED if set(pair) <= wired), key=lambda pair: abs(mean[pair[0]] - mean[pair[1]]))
+    paired = {net for pair in pairs for net in pair}
+    middle = sorted(wired - paired, key=lambda net: mean[net])
+    widths = [POWER_COLUMN if net in POWER else COLUMN for net in middle]
+    total = sum(widths) + COLUMN_SPACE * (len(middle) - 1)
     columns, x = {}, -total / 2
-    for net, width in zip(nets, widths):
+    for net, width in zip(middle, widths):
         columns[net] = (round(x + width / 2, 3), width)
         x += width + COLUMN_SPACE
-    return columns, total
+    for pair in pairs:
+        left, right = sorted(pair, key=lambda net: mean[net])
+        x += COLUMN_SPACE + COLUMN / 2
+        columns[left], columns[right] = (round(-x, 3), COLUMN), (round(x, 3), COLUMN)
+        x += COLUMN / 2
+    return columns, 2 * x
 
 
 def levels(nets, columns):
