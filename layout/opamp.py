@@ -471,7 +471,6 @@ def draw(layout):
         ground = mos.snap(y - bottom)
         row_y.append(ground)
         cursor = ground + max(unit.top for unit, _, _ in units)
-    height = y
 
     # units and their stubs
     for row, (region, units) in enumerate(placed):
@@ -511,12 +510,13 @@ def draw(layout):
     high = row_y[last] + max(unit.top for unit, _, _ in placed[last][1]) + 0.5
     box(top, kit.NWELL, -reach - 1.0, low, reach + 1.0, high)
 
-    # ports, on the first track of each
-    for port in ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SENP", "SENN", "CMC", "VCM", "IB", "CK"):
-        key = min(key for key in tracks if key[2] == port)
+    # every net named on its first track, ports and inner nets alike
+    # the inner names keep the extracted netlist's nodes those of the schematic, which the benches' nodesets use
+    for net in sorted({key[2] for key in tracks}):
+        key = min(key for key in tracks if key[2] == net)
         x1, x2, y, _ = tracks[key]
-        kit.label(top, kit.MET2, port, (x1 + x2) / 2, y)
+        kit.label(top, kit.MET2, net, (x1 + x2) / 2, y)
+
     # flat, so that Magic sees every device with its well
     top.flatten(-1, True)
-    print(f"sirta_opamp {2 * reach:.1f} x {height:.1f} um, spine {len(columns)} nets")
     return top
