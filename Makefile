@@ -75,6 +75,7 @@ crossed: gds
 plots:
 	$(PYTHON) doc/plots/bridge_phase.py
 	$(PYTHON) doc/plots/drive_layout.py
+	$(PYTHON) doc/plots/opamp_layout.py
 
 clean:
 	rm -rf build

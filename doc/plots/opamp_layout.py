@@ -13,8 +13,8 @@ import opamp  # noqa: E402
 import kit  # noqa: E402
 
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-SHOWN = {kit.NWELL, kit.DIFF, kit.TAP, kit.POLY, kit.POLY_RES, kit.MET1, kit.MET2, kit.MET3, kit.CAPM,
-         kit.LABEL[kit.MET2]}
+# every net carries a label, too many to read at this scale
+SHOWN = {kit.NWELL, kit.DIFF, kit.TAP, kit.POLY, kit.POLY_RES, kit.MET1, kit.MET2, kit.MET3, kit.CAPM}
 
 
 def main():
