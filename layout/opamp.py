@@ -157,7 +157,7 @@ def island(layout, title, fingers):
     return Unit(cell, length, -mos.ENDCAP, contact_low + 0.2, terminals)
 
 
-def tap(layout, title, kind, height, net, well=False):
+def tap(layout, title, kind, height, net):
     """A contacted tap column, its met1 left downwards like a source."""
     cell = layout.create_cell(title)
     box(cell, kit.TAP, 0, 0, TAP_WIDTH, height)
@@ -167,8 +167,6 @@ def tap(layout, title, kind, height, net, well=False):
     box(cell, kit.LI, centre - 0.085, 0.04, centre + 0.085, height - 0.04)
     mos.cuts(cell, kit.MCON, 0.17, 0.19, centre - 0.085, 0.12, centre + 0.085, height - 0.12)
     box(cell, kit.MET1, centre - STUB / 2, 0, centre + STUB / 2, height)
-    if well:
-        box(cell, kit.NWELL, -WELL, -WELL, TAP_WIDTH + WELL, height + WELL)
     return Unit(cell, TAP_WIDTH, -IMPLANT, height + IMPLANT, [(centre, 0.0, net, "down")])
 
 
@@ -370,7 +368,7 @@ def place_rows(layout):
 
 def terminal_x(unit, side, distance, x, inner):
     """A terminal's x in the top cell; the right side is the left side's mirror image."""
-    return side * (inner + distance + unit.width - x) if side > 0 else -(inner + distance + unit.width) + x
+    return inner + distance + unit.width - x if side > 0 else x - (inner + distance + unit.width)
 
 
 def halves(placed, inner):
@@ -473,7 +471,7 @@ def draw(layout):
         cursor = ground + max(unit.top for unit, _, _ in units)
 
     # units and their stubs
-    for row, (region, units) in enumerate(placed):
+    for row, (_, units) in enumerate(placed):
         for unit, side, distance in units:
             if side < 0:
                 trans = db.Trans(kit.nm(-(inner + distance + unit.width)), kit.nm(row_y[row]))
