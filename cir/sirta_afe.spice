@@ -10,14 +10,14 @@ XBRIDGE DP DN YP YN VSS sirta_bridge
 * copy of the op-amp's chopper clock inverters and their switch gates
 * REF drives the demodulator's chain and that inverter pair, DRV the drive chain and this copy,
 * so both retime buffers carry equal loads and the DRV-to-REF skew holds over supply
-XLDI1N LDB DRV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLDI1P LDB DRV VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XLDI2N LDD LDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLDI2P LDD LDB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XLDS1 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ switch gate, channel on vss
-XLDS2 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ switch gate, channel on vss
-XLDS3 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ switch gate, channel on vss
-XLDS4 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ switch gate, channel on vss
+XLDI1N LDB DRV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.295 as=0.295 pd=2.59 ps=2.59
+XLDI1P LDB DRV VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.7375 as=0.7375 pd=5.59 ps=5.59
+XLDI2N LDD LDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.295 as=0.295 pd=2.59 ps=2.59
+XLDI2P LDD LDB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.7375 as=0.7375 pd=5.59 ps=5.59
+XLDS1 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ switch gate, channel on vss
+XLDS2 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ switch gate, channel on vss
+XLDS3 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ switch gate, channel on vss
+XLDS4 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ switch gate, channel on vss
 
 * loop filter and quantizer
 XINT1 VDD VSS YP YN REF RST VCM IOPA ISF BP BN sirta_int1

@@ -130,7 +130,7 @@ def test_one_changed_width_fails():
 
 def test_one_changed_junction_area_fails():
     text = (ROOT / "cir" / "sirta_afe.spice").read_text()
-    opamp = copy_as_opamp(text).replace("ad=1.45", "ad=2.9", 1)
+    opamp = copy_as_opamp(text).replace("ad=1.475", "ad=2.95", 1)
     assert clock_load(transistors(opamp, "sirta_opamp"), "CK") != afe_copy(text)
 
 
