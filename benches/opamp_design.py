@@ -9,7 +9,8 @@ import numpy as np
 
 import spicerun
 
-# the op-amp's devices after its output chopper, whose noise the chopper does not move
+# the op-amp's devices after its output chopper, whose noise the chopper does not move; a resistor drawn
+# as a string of pieces (xrga1, xrga2, ...) counts under its own name
 SECOND_STAGE = {
     "xm5p", "xm5n", "xm6p", "xm6n", "xm7p", "xm7n", "xrga", "xrgb", "xrza", "xrzb", "xrma", "xrmb",
     "xmon", "xmob", "xmt1", "xmt2", "xma1", "xmb1", "xma2", "xmb2", "xmpa", "xmpb", "xmpc", "xmpd",
@@ -121,7 +122,7 @@ def opamp_noise(path):
             match = MOS_NOISE.match(name) or RES_NOISE.match(name)
             if match:
                 total += value * value
-                if match.group(1) in SECOND_STAGE:
+                if match.group(1) in SECOND_STAGE or match.group(1).rstrip("0123456789") in SECOND_STAGE:
                     second += value * value
         result.append((total, second))
     if not any(total for total, _ in result):
