@@ -53,7 +53,7 @@ test: rtl rtl-timing pytest signoff
 .PHONY: gds
 gds:
 	$(PYTHON) layout/core.py
-	$(PYTHON) layout/extract.py sirta_bridge sirta_drive
+	$(PYTHON) layout/extract.py sirta_bridge sirta_drive sirta_opamp
 
 # design benches of the blocks, at tt
 design:
@@ -75,6 +75,7 @@ crossed: gds
 plots:
 	$(PYTHON) doc/plots/bridge_phase.py
 	$(PYTHON) doc/plots/drive_layout.py
+	$(PYTHON) doc/plots/opamp_layout.py
 
 clean:
 	rm -rf build
