@@ -20,4 +20,4 @@ Two changes recovered a little. The output devices XM5P, XM5N, XM7P and XM7N wer
 
 The margin at ss_cold, 125 C is therefore 1.2 deg above the 55 deg limit, and the extracted GBW at ss_cold, -40 C is 0.7 MHz above the 25 MHz that the specification asks of the op-amp.
 
-At ff_hot, 125 C the extracted op-amp's first operating point in opamp_loop fails gmin and source stepping and is found by ngspice's transient fallback, and so do two of the later ones. The loop figures from those points agree with the ones whose operating point converged by gmin stepping (39.1 and 38.7 MHz of differential crossover, 84.1 and 83.0 deg of common-mode phase), so the rows stand, but the bench's op-amp current there (403 uA) and common-mode error (-4.0 mV) come from the fallback point alone and are not quoted as figures.
+At ff_hot, 125 C the extracted op-amp's first operating point in opamp_loop fails gmin and source stepping and is found by ngspice's transient fallback, and so do two of the later ones. The loop figures from those points agree with the ones whose operating point converged by gmin stepping (with REF low and P1 high, 38.71 MHz of differential crossover and -84.6 deg of common-mode loop phase, against 38.71 MHz and -83.0 deg with P1 low), so the rows stand, but the bench's op-amp current there (403 uA) and common-mode error (-4.0 mV) come from the fallback point alone and are not quoted as figures.
