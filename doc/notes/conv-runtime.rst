@@ -33,11 +33,16 @@ transistor count from the flattened netlist, MOS capacitors included.
      - 282,010
      - 321
      - 90.5 million
-   * - this release (op-amp with its chopper inside, DRV's copy of the clock inverters)
+   * - op-amp with its chopper inside, DRV's copy of the clock inverters (schematic op-amp)
      - 75,932
      - 282,629
      - 301
-     - 85.1 million (0.68 of the first cut)
+     - 85.1 million
+   * - this release, with the drawn op-amp extracted
+     - 75,679
+     - 283,484
+     - 301
+     - 85.3 million (0.68 of the first cut)
 
 The time points are set by the clock, not by the circuit. ngspice restarts after every
 breakpoint with a tenth of the step before it, and a pulse edge sets two breakpoints 0.2 ns
@@ -46,7 +51,7 @@ climbs back to the 10 ns limit. A run has about 54 points a CLK period, of which
 most. A clock source without breakpoints halved the points and gave a wrong bitstream
 (doc/notes/conv-clock-source.rst), so the edges stay and the target of a third is not reached.
 
-The time-outs follow the CPU time instead. On this machine conv at tt took 12.7 CPU-minutes
-(793 s of analysis, with three other cores busy), and its bench allows
+The time-outs follow the CPU time instead. On this machine conv at tt took 12.1 CPU-minutes
+(717 s of analysis, with the drawn op-amp extracted), and its bench allows
 60 minutes. mod runs its two temperatures one after the other, 60 minutes each and 120 for the
 whole, and drift its three supplies one after the other within 40.
