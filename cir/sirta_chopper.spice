@@ -8,17 +8,17 @@ XMT0P CKT VSS CK VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58
 
 XMA1N PA1 CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the drive chain
 XMA1P PA1 CKB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the drive chain
-XMA2N PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=2 ad=0.75 as=1.475 pd=5.3 ps=10.59 $ copy of the drive chain
-XMA2P PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=5 ad=0.895 as=0.895 pd=6.36 ps=6.36 $ copy of the drive chain
-XMA3N CKP PA2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=12 ad=0.75 as=0.871 pd=5.3 ps=6.182 $ copy of the drive chain
-XMA3P CKP PA2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=44 ad=0.75 as=0.783 pd=5.3 ps=5.54 $ copy of the drive chain
+XMA2N PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=2 mult=2 ad=0.75 as=1.475 pd=5.3 ps=10.59 $ copy of the drive chain
+XMA2P PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=5 mult=5 ad=0.895 as=0.895 pd=6.36 ps=6.36 $ copy of the drive chain
+XMA3N CKP PA2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=12 mult=12 ad=0.75 as=0.871 pd=5.3 ps=6.182 $ copy of the drive chain
+XMA3P CKP PA2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=44 mult=44 ad=0.75 as=0.783 pd=5.3 ps=5.54 $ copy of the drive chain
 
 XMB1N NA1 CKT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the drive chain
 XMB1P NA1 CKT VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the drive chain
-XMB2N NA2 NA1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=2 ad=0.75 as=1.475 pd=5.3 ps=10.59 $ copy of the drive chain
-XMB2P NA2 NA1 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=5 ad=0.895 as=0.895 pd=6.36 ps=6.36 $ copy of the drive chain
-XMB3N CKN NA2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=12 ad=0.75 as=0.871 pd=5.3 ps=6.182 $ copy of the drive chain
-XMB3P CKN NA2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=44 ad=0.75 as=0.783 pd=5.3 ps=5.54 $ copy of the drive chain
+XMB2N NA2 NA1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=2 mult=2 ad=0.75 as=1.475 pd=5.3 ps=10.59 $ copy of the drive chain
+XMB2P NA2 NA1 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=5 mult=5 ad=0.895 as=0.895 pd=6.36 ps=6.36 $ copy of the drive chain
+XMB3N CKN NA2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=12 mult=12 ad=0.75 as=0.871 pd=5.3 ps=6.182 $ copy of the drive chain
+XMB3P CKN NA2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=44 mult=44 ad=0.75 as=0.783 pd=5.3 ps=5.54 $ copy of the drive chain
 
 * dummy loads
 * ckp and ckn must see what dp and dn see at the bridge, so the chopper edge follows the drive edge over supply

@@ -8,6 +8,10 @@ capacitor to VSS, multiplied by the kit's own corner factor for poly over field 
 The drive and the op-amp are drawn as fingers, which Magic extracts as one device each. Their parallel fingers
 are merged back into one device with m fingers, as the schematic has them, so a whole-modulator run does not
 evaluate each finger on its own. The bridge keeps every unit apart, because each draws its own mismatch.
+
+In the merged cells every coupling capacitor under 1 fF is split to VSS at both of its nodes, and each node's
+capacitors to VSS are summed into one. Every node keeps its total capacitance, and the op-amp's thousand small
+couplings no longer fill its block of the circuit matrix, which had cost a whole-modulator run a third of its time.
 """
 
 import argparse
@@ -34,6 +38,8 @@ RESISTOR = "sky130_fd_pr__res_generic_po"
 AREA_FF_PER_UM2 = 0.106
 FRINGE_FF_PER_UM = 0.05527
 CORNER_FACTOR = "sw_fox_poly_cap"
+SMALL_COUPLING = 1e-15
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 MAGIC = """crashbackups stop
 if {{[catch {{
@@ -113,10 +119,53 @@ def netlist(magic, cell):
     body = text[head.end():text.lower().index(".ends")]
     lines = [re.sub(r"\s\$.*$", "", line).strip() for line in body.split("\n")]
     lines = [re.sub(r"[/#]", "_", line) for line in lines if line and not line.startswith("*")]
+    lines = [with_mult(line) for line in lines]
     nodes = {node for line in lines for node in line.split()[1:-1] if "=" not in node}
     if missing := [port for port in PORTS[cell] if port not in nodes]:
         sys.exit(f"Magic's netlist of {cell} has no net {' '.join(missing)}")
     return lines
+
+
+def with_mult(line):
+    """A merged transistor's M= repeated as the kit's mult, which scales its mismatch.
+
+    The kit divides a transistor's mismatch by sqrt(l * w * mult), and ngspice's M= does not reach
+    mult, so 32 merged fingers would otherwise each carry the mismatch of one finger, and all the same.
+    """
+    found = re.search(r"\bM=(\d+)\b", line)
+    if found and re.search(r"sky130_fd_pr__[np]fet", line) and "mult=" not in line:
+        return f"{line} mult={found.group(1)}"
+    return line
+
+
+def farads(text):
+    found = re.fullmatch(r"([-+\d.e]+)([afpn]?)", text.lower())
+    if not found:
+        sys.exit(f"Magic's netlist has a capacitor of value {text}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def ground_small_couplings(lines):
+    """Couplings under SMALL_COUPLING split to VSS at both nodes, and one capacitor to VSS for each node."""
+    kept, grounded = [], {}
+    for line in lines:
+        words = line.split()
+        if words[0][0] not in "Cc":
+            kept.append(line)
+            continue
+        if len(words) != 4:
+            sys.exit(f"Magic's netlist has a capacitor line that is not 'name node node value': {line}")
+        first, second, value = words[1], words[2], farads(words[3])
+        if "VSS" in (first, second):
+            node = second if first == "VSS" else first
+            grounded[node] = grounded.get(node, 0.0) + value
+        elif value < SMALL_COUPLING:
+            for node in (first, second):
+                grounded[node] = grounded.get(node, 0.0) + value
+        else:
+            kept.append(line)
+    grounded.pop("VSS", None)
+    return kept + [f"Cg_{node} {node} VSS {value:.6g}" for node, value in sorted(grounded.items())]
 
 
 def device_names(elements):
@@ -161,7 +210,9 @@ def extract(cell, gds, out):
 
     ext, magic, unit = run_magic(gds, cell, folder)
     elements = netlist(magic, cell)
-    added, note = [], "parallel fingers merged"
+    added, note = [], "parallel fingers merged, couplings under 1 fF grounded"
+    if cell != BRIDGE:
+        elements = ground_small_couplings(elements)
     if cell == BRIDGE:
         added, total = bridge_bodies(gds, ext, unit, elements)
         note = f"each res_generic_po body's capacitance to substrate added, {total * 1e15:.2f} fF at tt"
