@@ -44,12 +44,20 @@ transistor count from the flattened netlist, MOS capacitors included.
      - 301
      - 85.3 million (0.68 of the first cut)
 
+The drawn op-amp's extraction first held 1,091 capacitors, 847 of them couplings under 1 fF
+(159 fF in all), which filled the op-amp's block of the circuit matrix. Over the first 20 us of
+conv at tt, alone on the machine, the analysis took 36.7 s with them and 29.6 s once every coupling
+under 1 fF was split to VSS at both of its nodes (layout/extract.py), with the same time points
+(8,829 and 8,835) and iterations (33,254 and 33,290).
+
 The time points are set by the clock, not by the circuit. ngspice restarts after every
 breakpoint with a tenth of the step before it, and a pulse edge sets two breakpoints 0.2 ns
-apart, so each of the 32 CLK edges of a drive cycle costs some twelve points while the step
-climbs back to the 10 ns limit. A run has about 54 points a CLK period, of which the edges take
-most. A clock source without breakpoints halved the points and gave a wrong bitstream
-(doc/notes/conv-clock-source.rst), so the edges stay and the target of a third is not reached.
+apart. A run has about 53 points a CLK period, and from 4 to 20 us 37 of them fall within 5 ns
+after its two edges: four on the source's ramp, some eight while the retime flops and clock
+buffers switch, and six while the step grows back to the 10 ns limit. A 20 ns limit took only
+6 % of the iterations off the same 20 us. A clock source without breakpoints halved the points
+and gave a wrong bitstream (see the note on the sine-wave clock source), so the edges stay and
+the target of a third is not reached.
 
 The time-outs follow the CPU time instead. On this machine conv at tt took 12.1 CPU-minutes
 (717 s of analysis, with the drawn op-amp extracted), and its bench allows
