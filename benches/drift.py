@@ -37,6 +37,7 @@ DECK_MINUTES = 20
 
 LEAVES = ("sirta_bias", "sirta_retime", "sirta_drive", "sirta_bridge", "sirta_chopper", "sirta_opamp",
           "sirta_sfbuf", "sirta_ota")
+DRAWN = ("sirta_bridge", "sirta_drive", "sirta_opamp")
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -47,7 +48,9 @@ def subckt_names(text):
 def leaf_includes():
     """Includes for the leaves that the configuration does not supply, and for the kit cells they use.
 
-    A configuration of one drawn cell supplies that cell alone, so the schematics of the others
+    A configuration of one drawn cell supplies that cell alone. The other drawn cells come from
+    their own extractions (make gds), as in the configuration that lists them all, because the
+    DRV load copy in sirta_afe holds the drawn op-amp's clock wiring. The schematics of the rest
     come from cir/ and their standard cells from the kit's library.
     """
     supplied = subckt_names(Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
@@ -56,6 +59,10 @@ def leaf_includes():
         if leaf in supplied:
             continue
         path = spicerun.ROOT / "cir" / f"{leaf}.spice"
+        if leaf in DRAWN:
+            path = spicerun.ROOT / "build" / "extraction" / f"{leaf}.spice"
+            if not path.exists():
+                raise spicerun.SimulationError(f"{path} is missing: run make gds")
         lines.append(f".include {path}")
         kit_cells |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", path.read_text().lower()))
     kit_cells -= supplied

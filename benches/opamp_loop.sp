@@ -76,8 +76,10 @@ xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
 lholdp sp on 1e6
 lholdn sn op 1e6
 
-* starting point near the intended state, which the op-amp's latched states lie far from
-.nodeset v(op)=0.5 v(on)=0.5 v(inp)=0.5 v(inn)=0.5 v(xopamp.xa)=0.64 v(xopamp.xb)=0.64 v(xopamp.ya)=0.64 v(xopamp.yb)=0.64
+* starting point near the intended state, which the op-amp's latched states lie far from; without the
+* follower outputs, cmc and the tail, the drawn op-amp at ff_hot, 125 c with p1 high falls to the
+* transient fallback and lands with 0.3 v between its outputs
+.nodeset v(bp)=0.69 v(bn)=0.69 v(cmc)=0.64 v(xopamp.tail)=0.95 v(op)=0.5 v(on)=0.5 v(inp)=0.5 v(inn)=0.5 v(xopamp.xa)=0.64 v(xopamp.xb)=0.64 v(xopamp.ya)=0.64 v(xopamp.yb)=0.64
 
 * common-mode loop at cmc by blackman's relation: the impedance at cmc with the loop live and with
 * the sense inputs held, T = z_held/z_live - 1

@@ -173,7 +173,8 @@ Findings on the first transistor-level cut
      - Equal final stages and loads for the drive and the demodulator's driver, including the
        drawn drive's wiring as dummies; the skew is also taken at the switches' level (0.5 V
        plus the NMOS threshold, both edges, window middles).
-     - drift prints switch_skew_slope_ps_per_v at every corner.
+     - drift prints switch_skew_slope_ps_per_v at every corner, in the whole-modulator
+       configuration with the drawn op-amp's clock wiring copied on DRV, and in the drive's own.
    * - R15
      - opamp_loop rebuilds sirta_int1 and could pass on an integrator that no longer exists.
      - medium
@@ -203,7 +204,8 @@ Findings on the first transistor-level cut
    * - R19
      - After the change DRV carried more retime load than REF.
      - high
-     - No whole dummy chopper on DRV: a copy of the op-amp's clock inverter pair and switch gates.
+     - No whole dummy chopper on DRV: a copy of the op-amp's clock inverter pair and switch gates,
+       and of the drawn op-amp's 29 fF of CK wiring.
      - tests/test_ref_load_copy.py, and drift's skew slopes at every corner.
    * - R20
      - A transmission gate of 4 um devices is kilo-ohms at the first stage's output level.
