@@ -20,6 +20,6 @@ Two changes recovered a little. The output devices XM5P, XM5N, XM7P and XM7N wer
 
 The margin at ss_cold, 125 C is therefore 1.2 deg above the 55 deg limit, and the extracted GBW at ss_cold, -40 C is 0.7 MHz above the 25 MHz that the specification asks of the op-amp.
 
-At ff_hot, 125 C the extracted op-amp's first operating point in opamp_loop fails gmin and source stepping and is found by ngspice's transient fallback, and so do two of the later ones. The loop figures from those points agree with the ones whose operating point converged by gmin stepping (with REF low and P1 high, 38.71 MHz of differential crossover and -84.6 deg of common-mode loop phase, against 38.71 MHz and -83.0 deg with P1 low), so the rows stand, but the bench's op-amp current there (403 uA) and common-mode error (-4.0 mV) come from the fallback point alone and are not quoted as figures.
+At ff_hot, 125 C the extracted op-amp's operating points with P1 high failed gmin and source stepping and were found by ngspice's transient fallback. The fallback point held 0.3 V between the op-amp's outputs, and the bench printed an op-amp current of 403 uA and, in one run, a common-mode phase margin of 49.8 deg, against 95.5 deg at the intended point.
 
 Nodesets on the follower outputs, CMC and the tail node (opamp_loop) now let every operating point of the bench converge by gmin stepping at every corner. With P1 high at ff_hot, 125 C the fallback point had held 0.3 V between the op-amp's outputs, and the common-mode phase margin of the whole-modulator configuration's run read 49.8 deg there instead of 95.5 deg.
