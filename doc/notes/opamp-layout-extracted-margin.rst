@@ -22,4 +22,4 @@ The margin at ss_cold, 125 C is therefore 1.2 deg above the 55 deg limit, and th
 
 At ff_hot, 125 C the extracted op-amp's operating points with P1 high failed gmin and source stepping and were found by ngspice's transient fallback. The fallback point held 0.3 V between the op-amp's outputs, and the bench printed an op-amp current of 403 uA and, in one run, a common-mode phase margin of 49.8 deg, against 95.5 deg at the intended point.
 
-Nodesets on the follower outputs, CMC and the tail node (opamp_loop) now let every operating point of the bench converge by gmin stepping at every corner. With P1 high at ff_hot, 125 C the fallback point had held 0.3 V between the op-amp's outputs, and the common-mode phase margin of the whole-modulator configuration's run read 49.8 deg there instead of 95.5 deg.
+Nodesets on the follower outputs, CMC and the tail node (opamp_loop) now let every operating point of the bench converge by gmin stepping at every corner, and the op-amp draws 363 uA at ff_hot, 125 C.
