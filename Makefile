@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sirta_ctrl.sv
 
-.PHONY: all rtl rtl-reset rtl-timing design crossed plots test pytest signoff clean
+.PHONY: all rtl rtl-reset rtl-timing design crossed mismatch plots test pytest signoff clean
 
 # the whole modulator at tt: bitstream mean over 64 drive cycles and supply power
 all: rtl
@@ -71,7 +71,13 @@ crossed: gds
 	  grep -h "^$$bench $$corner" build/crossed/$$bench.$$corner.log || echo "$$bench $$corner: no figures, see build/crossed/$$bench.$$corner.log"; \
 	done; done | tee build/crossed/summary.txt
 
-# datasheet plots from schematic runs; needs matplotlib
+# the front-end phase over the eight mismatch samples at the corners that CI leaves out, outside CI;
+# the figures are recorded in doc/notes/frontend-mismatch.rst
+mismatch: gds
+	mkdir -p build
+	signoff sim signoff/sirta.toml frontend --corner ss_cold,ff_hot -j 2 --out build/mismatch | tee build/mismatch.log
+
+# datasheet plots; needs matplotlib
 plots:
 	$(PYTHON) doc/plots/bridge_phase.py
 	$(PYTHON) doc/plots/drive_layout.py
