@@ -192,8 +192,9 @@ Findings on the first transistor-level cut
      - Command benches run their decks one after another, every time-out is at least four times
        its bench's CPU time, the retime flops were redrawn with half the transistors, and the
        drive's and op-amp's extracted fingers are merged.
-     - .ci/run prints CPU and wall time; the counts of the whole-modulator transient are in
-       doc/notes/conv-runtime.rst.
+     - .ci/run prints CPU and wall time, and doc/notes/conv-runtime.rst keeps the counts of the
+       whole-modulator transient. Its time points were not cut to a third: the clock's edges set
+       them.
    * - R18
      - With the chopper inside, the second stage stands outside it, and its offset and noise
        reach the bridge divided by A1 only.

@@ -32,28 +32,37 @@ model, decimator, trim, noise bench, system chopping and the logic's flow are no
 
 ## Results
 
-Schematic figures (no layout is drawn yet) at the specification's corners: tt (1.8 V, 27 °C),
-ss_cold (ss, 1.6 V, RC high) and ff_hot (ff, 2.0 V, RC low). Block rows are taken at -40 and 125 °C
-of each corner. The figures come from one `signoff run signoff/sirta.toml` on a clean clone
-(`make test`, CI, 2026-12-19), and each was printed by the bench named beside it. The full
-table of every row is written to build/signoff/sirta/spec/table.md by that run.
+Figures at the specification's corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, RC high)
+and ff_hot (ff, 2.0 V, 125 °C, RC low). Block rows are taken at -40 and 125 °C of each corner. The
+bridge, the drive and the op-amp are simulated from their extracted layouts and every other block
+from its schematic. Every figure comes from one `make test` on a clean clone (CI, 2026-12-20), which
+runs `signoff run` on signoff/sirta.toml and on the three drawn blocks' own configurations, and was
+printed by the bench named beside it. The full table is written to build/signoff/sirta/spec/table.md.
 
 | Figure | Limit | Result (worst, where) | Source | Run |
 |---|---|---|---|---|
-| op-amp GBW, integrator load | at least 25 MHz | 33.9 MHz (ss_cold, 125 °C); 39.7 MHz at tt, 27 °C | schematic | opamp_loop |
-| op-amp differential phase margin | at least 55° | 66.8° (ss_cold, 125 °C) | schematic | opamp_loop |
-| op-amp CMFB phase margin | at least 45° | 75.8° (ss_cold, -40 °C) | schematic | opamp_loop |
+| op-amp GBW, integrator load | at least 25 MHz | 25.7 MHz (ss_cold, -40 °C); 33.0 to 36.0 MHz at tt | extracted op-amp | opamp_loop |
+| op-amp differential phase margin | at least 55° | 56.2° (ss_cold, 125 °C) | extracted op-amp | opamp_loop |
+| op-amp CMFB phase margin | at least 45° | 84.9° (ss_cold, -40 °C) | extracted op-amp | opamp_loop |
 | OTA differential phase margin | at least 60° | 107.6° (ff_hot, 125 °C) | schematic | ota_loop |
 | OTA CMFB phase margin | at least 45° | 76.2° (ff_hot, -40 °C) | schematic | ota_loop |
 | bias start-up, 1 µs and 1 ms ramps | at most 20 µs | 0.88 µs (ss_cold, -40 °C) | schematic | bias_start |
-| bitstream mean, 64 cycles, tt, 27 °C | 0.1 to 0.9 | 0.484 | schematic | conv |
-| bitstream mean at -40 °C | 0.1 to 0.9 | 0.156 (ff_hot) to 0.719 (ss_cold) | schematic | mod |
-| bitstream mean at 125 °C | 0.1 to 0.9 | 0.312 (ff_hot) to 0.844 (ss_cold) | schematic | mod |
-| rise of the mean from -40 to 125 °C | at least 0.05 | 0.125 (ss_cold) | schematic | mod |
-| supply power, 1.8 V, 27 °C, tt | at most 0.8 mW | 0.607 mW | schematic | conv |
-| front-end supply drift, 27 °C | at most 1 °C/V | 0.72 (tt), 1.70 (ss_cold), 3.11 (ff_hot): not met | schematic | drift |
+| bitstream mean, 64 cycles, tt, 27 °C | 0.1 to 0.9 | 0.531 | extracted core | conv |
+| bitstream mean at -40 °C | 0.1 to 0.9 | 0.172 (ff_hot) to 0.734 (ss_cold) | extracted core | mod |
+| bitstream mean at 125 °C | 0.1 to 0.9 | 0.313 (ff_hot) to 0.859 (ss_cold) | extracted core | mod |
+| rise of the mean from -40 to 125 °C | at least 0.05 | 0.125 (ss_cold) | extracted core | mod |
+| supply power, 1.8 V, 27 °C, tt | at most 0.8 mW | 0.573 mW | extracted core | conv |
+| front-end supply drift, 27 °C | at most 1 °C/V | 0.92 (ss_cold); 0.72 at tt, 0.48 at ff_hot | extracted core | drift |
+| ideal mean on the bridge, -40 and 125 °C | 0.1 to 0.9 | 0.177 (ff_hot, -40 °C) to 0.870 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
+| same, eight mismatch samples a corner | 0.1 to 0.9 | 0.172 to 0.874 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
+| front-end phase, eight mismatch samples, tt | stretch | 3.7 °C (3 sigma) | extracted core | frontend |
+| P1 fall after the last REF fall | at least 120 ns | 124.8 ns | extracted core | conv |
 | logic outputs unknown after reset | 0 | 0 | RTL | ctrl_reset |
+| DRC (Magic, KLayout) and LVS (netgen) of the drawn blocks | clean | clean, each in its own configuration | layout | signoff drc, lvs |
 | model against transistors, temperature error, resolution, logic bench and flow | see the specification | not built yet | | |
+
+"Extracted core" means the whole circuit with the bridge, the drive and the op-amp extracted. The
+CI run took CPU_MIN CPU-minutes and WALL_MIN minutes of wall time on 8 cores.
 
 ## Use
 
