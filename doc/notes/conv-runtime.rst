@@ -63,3 +63,12 @@ The time-outs follow the CPU time instead. On this machine conv at tt took 12.1 
 (717 s of analysis, with the drawn op-amp extracted), and its bench allows
 60 minutes. mod runs its two temperatures one after the other, 60 minutes each and 120 for the
 whole, and drift its three supplies one after the other within 40.
+
+CI on a clean clone (make test through .ci/run, 8 cores, with the drawn op-amp extracted and the
+bridge's mismatch samples at every corner) took 2,068 s of wall time and 156.0 CPU-minutes, against
+the aims of 30 minutes and 150 CPU-minutes. The seven whole-modulator transients take 85 of those
+CPU-minutes (ngspice's own analysis times, 612 to 866 s each with eight runs side by side), the two
+drift benches, one in each configuration that holds the supply_drift row, about 36 minutes of run
+time, and the front end's eight mismatch samples about 14. The same
+CI took 184.2 CPU-minutes with the op-amp's small couplings in place, and 150.9 once they were
+grounded, before the bridge's mismatch samples ran at ss_cold and ff_hot as well as at tt.

@@ -61,8 +61,9 @@ printed by the bench named beside it. The full table is written to build/signoff
 | DRC (Magic, KLayout) and LVS (netgen) of the drawn blocks | clean | clean, each in its own configuration | layout | signoff drc, lvs |
 | model against transistors, temperature error, resolution, logic bench and flow | see the specification | not built yet | | |
 
-"Extracted core" means the whole circuit with the bridge, the drive and the op-amp extracted. The
-CI run took CPU_MIN CPU-minutes and WALL_MIN minutes of wall time on 8 cores.
+"Extracted core" means the whole circuit with the bridge, the drive and the op-amp extracted. That CI
+run took 156.0 CPU-minutes and 34.5 minutes of wall time on 8 cores, against the aims of 150
+CPU-minutes and 30 minutes.
 
 ## Use
 
