@@ -78,10 +78,11 @@ mismatch: gds
 	signoff sim signoff/sirta.toml frontend --corner ss_cold,ff_hot -j 2 --out build/mismatch | tee build/mismatch.log
 
 # datasheet plots; needs matplotlib
-plots:
+plots: gds
 	$(PYTHON) doc/plots/bridge_phase.py
-	$(PYTHON) doc/plots/drive_layout.py
-	$(PYTHON) doc/plots/opamp_layout.py
+	$(PYTHON) doc/plots/bridge_layout.py
+	$(PYTHON) doc/plots/block_layout.py drive
+	$(PYTHON) doc/plots/block_layout.py opamp
 
 clean:
 	rm -rf build
