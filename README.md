@@ -55,7 +55,7 @@ printed by the bench named beside it. The full table is written to build/signoff
 | front-end supply drift, 27 °C | at most 1 °C/V | 0.92 (ss_cold); 0.72 at tt, 0.48 at ff_hot | extracted core | drift |
 | ideal mean on the bridge, -40 and 125 °C | 0.1 to 0.9 | 0.177 (ff_hot, -40 °C) to 0.870 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
 | same, eight mismatch samples a corner | 0.1 to 0.9 | 0.172 to 0.874 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
-| front-end phase, eight mismatch samples, tt | stretch | 3.7 °C (3 sigma) | extracted core | frontend |
+| front-end phase, eight mismatch samples | stretch | 3.7 °C (3 sigma) at tt; 3.6 °C at ss_cold and ff_hot outside CI | extracted core | frontend, make mismatch |
 | P1 fall after the last REF fall | at least 120 ns | 124.8 ns | extracted core | conv |
 | logic outputs unknown after reset | 0 | 0 | RTL | ctrl_reset |
 | DRC (Magic, KLayout) and LVS (netgen) of the drawn blocks | clean | clean, each in its own configuration | layout | signoff drc, lvs |
