@@ -1,14 +1,10 @@
 Front-end phase over mismatch at every corner
-=============================================
-
-The front-end phase at 27 C over eight fixed-seed mismatch samples (frontend, the bridge through sirta_int1 at the corner's supply, bridge, drive and op-amp extracted) runs in CI at tt alone, to keep CI near its CPU budget. ``make mismatch`` runs it at ss_cold and ff_hot outside CI. Its figures, with tt from the eight samples of the CI run of the same commit:
-
-=========  ===================  ==================  ==========================
-Corner     Phase sigma (deg)    Sensitivity (deg/K)  Sigma in C of reading
-=========  ===================  ==================  ==========================
-tt         0.0427               -0.0348             1.23
-ss_cold    0.0425               -0.0352             1.21
-ff_hot     0.0473               -0.0392             1.21
-=========  ===================  ==================  ==========================
+=========  =================  ===================  =====================
+Corner     Phase sigma (deg)  Sensitivity (deg/K)  Sigma in C of reading
+=========  =================  ===================  =====================
+tt         0.0427             -0.0348              1.23
+ss_cold    0.0425             -0.0352              1.21
+ff_hot     0.0473             -0.0392              1.21
+=========  =================  ===================  =====================
 
 The 3 sigma spread is therefore about 3.7 C at every corner, before any trim. The make target took 19.3 CPU-minutes for its sixteen runs. The absolute reading (phase over sensitivity) carries the front end's fixed phase and means nothing by itself; the row prints it as mean plus and minus 3 sigma.
