@@ -35,3 +35,5 @@ opamp_design   first-stage gain A1 (plan: at least 300)     167 (ff_hot_lowv)
 =============  ===========================================  ==========================
 
 No block stopped working and no row of the specification was missed at these corners. One design target of the plan was missed: the op-amp's first-stage gain A1 falls to 167 at ff, 1.6 V, 125 C (opamp_design), against at least 300 at the locked corners (327 at ff_hot, 125 C). The pair's well sits on VDD, so the pair's drain-source voltage shrinks with the supply, and at the fast corner when hot it leaves the pair close to the triode edge. The second stage's offset and 1/f noise then reach the op-amp inputs divided by 167 instead of 300 at that point. This is not a row, and it is listed for the op-amp's next revision and for the noise estimate of the resolution row.
+
+These runs came before the op-amp was drawn, and were not repeated on its extraction, which costs about 7 deg of phase margin and 10 % of GBW at the locked corners (see the note on the extracted op-amp against its schematic). At ss_hot the schematic's 56.9 deg would leave the extracted op-amp near or under the 55 deg limit; ss_hot is not a locked corner.
