@@ -18,7 +18,7 @@ XLDS1 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.
 XLDS2 VSS LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ switch gate, channel on vss
 XLDS3 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ switch gate, channel on vss
 XLDS4 VSS LDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.475 as=1.475 pd=10.59 ps=10.59 $ switch gate, channel on vss
-XLDW DRV VSS sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 $ the 29 ff of wiring on the drawn op-amp's ck pin, as extracted
+XLDW DRV VSS sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 $ 33 ff at tt for the 28.6 ff of wiring on the drawn op-amp's ck pin, as extracted
 
 * loop filter and quantizer
 XINT1 VDD VSS YP YN REF RST VCM IOPA ISF BP BN sirta_int1

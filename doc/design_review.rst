@@ -206,7 +206,7 @@ Findings on the first transistor-level cut
      - After the change DRV carried more retime load than REF.
      - high
      - No whole dummy chopper on DRV: a copy of the op-amp's clock inverter pair and switch gates,
-       and of the drawn op-amp's 29 fF of CK wiring.
+       and of the drawn op-amp's CK wiring (28.6 fF, copied as 33 fF).
      - tests/test_ref_load_copy.py, and drift's skew slopes at every corner.
    * - R20
      - A transmission gate of 4 um devices is kilo-ohms at the first stage's output level.
