@@ -71,11 +71,11 @@ crossed: gds
 	  grep -h "^$$bench $$corner" build/crossed/$$bench.$$corner.log || echo "$$bench $$corner: no figures, see build/crossed/$$bench.$$corner.log"; \
 	done; done | tee build/crossed/summary.txt
 
-# the front-end phase over the eight mismatch samples at the corners that CI leaves out, outside CI;
+# the front-end phase over the eight mismatch samples at every corner, outside CI;
 # the figures are recorded in doc/notes/frontend-mismatch.rst
 mismatch: gds
 	mkdir -p build
-	signoff sim signoff/sirta.toml frontend --corner ss_cold,ff_hot -j 2 --out build/mismatch | tee build/mismatch.log
+	signoff sim benches/mismatch.toml frontend --corner tt,ss_cold,ff_hot -j 3 --out build/mismatch | tee build/mismatch.log
 
 # datasheet plots; needs matplotlib
 plots: gds
