@@ -18,7 +18,8 @@ vyn YN CM 0
 
 .save v(DRV) i(vyp) i(vyn)
 .control
-tran 1n 24u 16u
+* the bridge's slowest time constant is about 0.3 us, so four periods after 6 us are settled
+tran 1n 14u 6u
 linearize v(DRV) i(vyp) i(vyn)
 let n = length(time)
 let last = n - 2
