@@ -3,7 +3,9 @@
 // Every output is registered here and retimed once more in sirta_retime, so each is
 // computed for the CLK period after the next: rising-edge outputs one count ahead,
 // falling-edge outputs (p2, cmpck) half a period ahead.
-module sirta_ctrl (
+module sirta_ctrl #(
+    parameter int CHOP_CYCLES = 2500
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       bit_in,
@@ -17,11 +19,13 @@ module sirta_ctrl (
     output logic       rst,
     output logic       bit_out,
     output logic       bit_valid,
+    output logic       chop,
     output logic [3:0] ref_setting
 );
 
     localparam logic [3:0] RESET_SETTING = 4'd5;  // theta0 = -112.5 deg, theta1 = -67.5 deg
     localparam int RESET_CYCLES = 16;
+    localparam int HALF_BITS = CHOP_CYCLES > 1 ? $clog2(CHOP_CYCLES) : 1;
 
     logic [3:0] count;
     logic [3:0] count_next;
@@ -30,18 +34,19 @@ module sirta_ctrl (
     logic [3:0] drive_offset;
     logic [4:0] hold;
     logic       bit_q;
-    logic       chop;
     logic       select;
     logic       rst_cycle;
+    logic       running;
+    logic       invert;
+    logic       drive_chop;
+    logic       cycle_chop;
+    logic [HALF_BITS-1:0] half_count;
 
     assign count_next   = count + 4'd1;
     assign pin_next     = count + 4'd2;
     assign drive_start  = RESET_SETTING - ref_setting;
     assign drive_offset = pin_next - drive_start;
-    assign select       = bit_q ^ chop;
-
-    // system chopping is not built yet: the state stays 0
-    assign chop = 1'b0;
+    assign select       = bit_q ^ drive_chop;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,6 +55,11 @@ module sirta_ctrl (
             hold        <= 5'd0;
             bit_q       <= 1'b0;
             rst_cycle   <= 1'b1;
+            running     <= 1'b0;
+            invert      <= 1'b0;
+            drive_chop  <= 1'b0;
+            cycle_chop  <= 1'b0;
+            half_count  <= '0;
             drv         <= 1'b0;
             refck       <= 1'b0;
             p1          <= 1'b0;
@@ -58,6 +68,7 @@ module sirta_ctrl (
             rst         <= 1'b1;
             bit_out     <= 1'b0;
             bit_valid   <= 1'b0;
+            chop        <= 1'b0;
         end else begin
             count <= count_next;
 
@@ -71,17 +82,38 @@ module sirta_ctrl (
                 bit_q     <= bit_in;
                 bit_out   <= bit_in;
                 bit_valid <= !rst_cycle;
+                chop      <= cycle_chop;
                 rst_cycle <= rst;
+                cycle_chop <= drive_chop;
+            end
+
+            // chop state of the next drive cycle, set one count before its first output
+            // is computed; the first half starts with the first cycle after power-up reset
+            if (count_next == 4'd14) begin
+                invert <= 1'b0;
+                if (hold != RESET_CYCLES[4:0]) begin
+                    running    <= 1'b0;
+                    half_count <= '0;
+                    drive_chop <= 1'b0;
+                end else if (!running) begin
+                    running    <= 1'b1;
+                end else if (half_count == HALF_BITS'(CHOP_CYCLES - 1)) begin
+                    half_count <= '0;
+                    drive_chop <= !drive_chop;
+                    invert     <= 1'b1;
+                end else begin
+                    half_count <= half_count + 1'b1;
+                end
             end
 
             // reset held for whole drive cycles
             if (count_next == 4'd15) begin
                 if (hold != RESET_CYCLES[4:0])
                     hold <= hold + 5'd1;
-                rst <= hold != RESET_CYCLES[4:0];
+                rst <= hold != RESET_CYCLES[4:0] || invert;
             end
 
-            drv <= (drive_offset < 4'd8) ^ chop;
+            drv <= (drive_offset < 4'd8) ^ drive_chop;
             if (select)
                 refck <= pin_next >= 4'd5 && pin_next < 4'd13;
             else

@@ -2,12 +2,14 @@
 
 // ngspice d_cosim takes one input and one output vector, and lists each with
 // the leftmost bit first, so the vectors count upwards from the left
-module sirta_ctrl_cosim (
+module sirta_ctrl_cosim #(
+    parameter int CHOP_CYCLES = 2500
+) (
     input  logic [0:2] inputs,
     output logic [0:7] outputs
 );
 
-    sirta_ctrl ctrl (
+    sirta_ctrl #(.CHOP_CYCLES(CHOP_CYCLES)) ctrl (
         .clk        (inputs[0]),
         .rst_n      (inputs[1]),
         .bit_in     (inputs[2]),
@@ -21,6 +23,7 @@ module sirta_ctrl_cosim (
         .rst        (outputs[5]),
         .bit_out    (outputs[6]),
         .bit_valid  (outputs[7]),
+        .chop       (),
         .ref_setting()
     );
 

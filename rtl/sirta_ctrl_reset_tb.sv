@@ -7,7 +7,7 @@ module sirta_ctrl_reset_tb;
     logic       bit_in = 1'bx;
     logic       set_en = 1'b0;
     logic [3:0] set_value = 4'd0;
-    logic       drv, refck, p1, p2, cmpck, rst, bit_out, bit_valid;
+    logic       drv, refck, p1, p2, cmpck, rst, bit_out, bit_valid, chop;
     logic [3:0] ref_setting;
     int         unknown = 0;
     int         checks = 0;
@@ -18,10 +18,10 @@ module sirta_ctrl_reset_tb;
     always #62.5 clk = !clk;
 
     task automatic check_outputs();
-        logic [11:0] sampled;
-        sampled = {drv, refck, p1, p2, cmpck, rst, bit_out, bit_valid, ref_setting};
+        logic [12:0] sampled;
+        sampled = {drv, refck, p1, p2, cmpck, rst, bit_out, bit_valid, chop, ref_setting};
         checks++;
-        for (int i = 0; i < 12; i++)
+        for (int i = 0; i < 13; i++)
             if (sampled[i] === 1'bx || sampled[i] === 1'bz)
                 unknown++;
     endtask

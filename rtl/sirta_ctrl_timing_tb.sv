@@ -7,7 +7,7 @@ module sirta_ctrl_timing_tb;
     logic       bit_in = 1'b0;
     logic       set_en = 1'b0;
     logic [3:0] set_value = 4'd0;
-    logic       drv, refck, p1, p2, cmpck, rst, bit_out, bit_valid;
+    logic       drv, refck, p1, p2, cmpck, rst, bit_out, bit_valid, chop;
     logic [3:0] ref_setting;
 
     logic       drv_pin, ref_pin, p1_pin, rst_pin, p2_pin, cmpck_pin;
