@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sirta_ctrl.sv
 
-.PHONY: all rtl rtl-reset rtl-timing design crossed mismatch plots test pytest signoff clean
+.PHONY: all rtl rtl-reset rtl-timing ctrl-tb flow chop-afe design crossed mismatch plots test pytest signoff clean
 
 # the whole modulator at tt: bitstream mean over 64 drive cycles and supply power
 all: rtl
@@ -34,6 +34,24 @@ rtl-reset: build/rtl/sirta_ctrl_reset_tb.vvp
 rtl-timing: build/rtl/sirta_ctrl_timing_tb.vvp
 	vvp -n $< | tee build/rtl/timing.log
 	grep -q "^failures = 0$$" build/rtl/timing.log
+
+# the logic around the real-number model: timing at the pins, inversions, bitstream either side
+CTRL_TB := $(RTL) rtl/sirta_ctrl_tb.sv model/sirta_model.sv
+
+build/rtl/sirta_ctrl_tb.vvp: $(CTRL_TB)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s sirta_ctrl_tb $^
+
+build/rtl/sirta_ctrl_tb_short.vvp: $(CTRL_TB)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s sirta_ctrl_tb -P sirta_ctrl_tb.CHOP_CYCLES=64 $^
+
+ctrl-tb: build/rtl/sirta_ctrl_tb.vvp build/rtl/sirta_ctrl_tb_short.vvp
+	$(PYTHON) benches/ctrl_tb.py
+
+# the logic through the stock OpenROAD flow, under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
