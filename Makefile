@@ -49,6 +49,15 @@ build/rtl/sirta_ctrl_tb_short.vvp: $(CTRL_TB)
 ctrl-tb: build/rtl/sirta_ctrl_tb.vvp build/rtl/sirta_ctrl_tb_short.vvp
 	$(PYTHON) benches/ctrl_tb.py
 
+# the whole modulator at transistor level across drive inversions every 24 drive cycles, outside CI;
+# the result is recorded in doc/notes/chop-transistor.rst
+build/rtl/sirta_ctrl_cosim_chop.vvp: $(RTL) rtl/sirta_ctrl_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s sirta_ctrl_cosim -P sirta_ctrl_cosim.CHOP_CYCLES=24 $^
+
+chop-afe: gds build/rtl/sirta_ctrl_cosim_chop.vvp
+	signoff sim benches/chop.toml chop_afe --corner tt --out build/chop | tee build/chop_afe.log
+
 # the logic through the stock OpenROAD flow, under build/flow
 flow:
 	$(PYTHON) flow/run.py
