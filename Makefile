@@ -65,6 +65,21 @@ signoff: rtl gds
 	echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
+# real-number model with its control logic, in Icarus and in Verilator (make -j1 keeps the C++ build on one core)
+MODEL := $(RTL) model/sirta_model.sv model/sirta_system.sv
+.PHONY: model
+model: build/model/sirta_system.vvp build/model/verilator/Vsirta_system
+
+build/model/sirta_system.vvp: $(MODEL) model/sirta_system_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s sirta_system_tb $^
+
+build/model/verilator/Vsirta_system: $(MODEL) model/sirta_system_main.cpp
+	mkdir -p $(@D)
+	verilator --cc --exe --build -j 1 -O3 --Mdir $(@D) -o Vsirta_system --top-module sirta_system -CFLAGS -O2 $^ > build/model/verilator.log
+
+test pytest signoff: model
+
 test: rtl rtl-timing pytest signoff
 
 # drawn blocks, and the bridge's own extraction from Magic's; GDS and netlists stay under build/
