@@ -13,12 +13,13 @@ from model import model  # noqa: E402
 BUILD = ROOT / "build" / "rtl"
 TEMPERATURES = [-40, 27, 125]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+HALF_CYCLES = 2500
+TOLERANCE_COUNTS = 4
 
 
 def write_parameters(temp):
     path = BUILD / f"ctrl_tb_params_{temp}.txt"
-    lines = [f"{name} {value!r}" for name, value in model.ideal_parameters(temp).items()]
-    path.write_text("\n".join(lines) + "\n")
+    model.write_parameters(model.ideal_parameters(temp), path)
     return path
 
 
@@ -50,12 +51,18 @@ def main():
     # a real 5 ms inversion at both ends of the range and between
     means = []
     for temp in TEMPERATURES:
-        count, pairs = run(f"chop_{temp}", "sirta_ctrl_tb.vvp", write_parameters(temp), "+cycles=5016")
+        label = f"{temp}c" if temp >= 0 else f"m{-temp}c"
+        count, pairs = run(f"chop_{label}", "sirta_ctrl_tb.vvp", write_parameters(temp), "+cycles=5016")
         failures += count
         if pairs:
             normal, inverted = pairs[0]
             means.append((normal + 1.0 - inverted) / 2)
-            print(f"mu_{temp}c = {means[-1]:.5f}")
+            ideal = model.ideal_mean(temp)
+            print(f"mu_{label} = {means[-1]:.5f}")
+            print(f"mu_ideal_{label} = {ideal:.5f}")
+            if abs(means[-1] - ideal) * HALF_CYCLES > TOLERANCE_COUNTS:
+                print(f"fail: the chopped mean at {temp} C is {means[-1]:.5f}, the bridge equations give {ideal:.5f}")
+                failures += 1
 
     if len(means) != len(TEMPERATURES) or any(later <= earlier for earlier, later in zip(means, means[1:])):
         print(f"fail: the chopped mean does not rise with temperature: {means}")
