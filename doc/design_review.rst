@@ -27,9 +27,9 @@ Findings of the first review
      - high
      - REF is selected by the bit XOR the chop state, and the decimator takes 1 - mean of
        inverted halves.
-     - Partly built. The XOR is in rtl/sirta_ctrl.sv with the chop state held at 0. System
-       chopping, the decimator and the transistor run across an inversion are not built yet
-       (signoff/pending).
+     - ctrl_tb (Icarus, with the model) across a 5 ms inversion and across 64-cycle halves at
+       every reference setting; make chop-afe across inversions at transistor level, outside CI;
+       the fault chop_select_plain.
    * - R2
      - GBW falls below 25 MHz at ss, 125 C when R_B and Cc both follow the RC corner.
      - high
