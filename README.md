@@ -80,14 +80,16 @@ run `signoff run` on each configuration in signoff/, print the open items, and f
 Other targets: `make rtl` (logic only), `make rtl-timing` (every reference setting against the
 timing table), `make gds` (GDS of the drawn blocks in build/gds and their extracted netlists in
 build/extraction), `make design` (the design benches of the blocks at tt), `make crossed` (each
-block's shortest bench at the crossed corners, outside CI) and `make plots` (the datasheet's plots,
-with matplotlib).
+block's shortest bench at the crossed corners, outside CI), `make plots` (the datasheet's plots,
+with matplotlib), `make ctrl-tb` (the logic around the model in Icarus), `make flow` (the logic
+through OpenROAD's stock flow on sky130hd, under build/flow) and `make chop-afe` (the whole
+modulator across drive inversions every 24 cycles, outside CI).
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command, which judges every row of the
 specification and runs DRC, LVS and extraction), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13
-(its libvvp), Magic and netgen, the SKY130 PDK under $PDK_ROOT, GNU make, and Python 3 with NumPy,
+(its libvvp), Magic and netgen, OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 PDK under $PDK_ROOT, GNU make, and Python 3 with NumPy,
 pytest and the klayout module. The last line of a `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in
 signoff/pending, so it is not a sign-off.
@@ -99,7 +101,8 @@ signoff/pending, so it is not a sign-off.
 | cir/ | one subcircuit a file: leaf blocks and the parents sirta_int1, sirta_int2, sirta_afe |
 | layout/ | klayout.db scripts that draw sirta_bridge, sirta_drive and sirta_opamp, and the extraction script |
 | benches/ | ngspice decks, the command benches mod, drift and frontend, design benches (benches/design.toml) and crossed corners (benches/crossed.toml) |
-| rtl/ | sirta_ctrl.sv, its d_cosim wrapper, the reset and timing testbenches |
+| rtl/ | sirta_ctrl.sv, its d_cosim wrapper, the reset and timing testbenches, and the testbench around the model |
+| flow/ | the OpenROAD configuration, constraints and run script of sirta_ctrl |
 | model/ | phase.py, the phase and edge measurements |
 | signoff/ | one configuration for the whole modulator and one for each drawn block, the locked limits, pending, attempts |
 | tests/ | pytest cases, tests/cases (inputs written here), tests/faults (deliberate test bugs) |
