@@ -23,6 +23,15 @@ def write_parameters(temp):
     return path
 
 
+def chopped_mean(normal, inverted):
+    """Mean of a normal half and the inverted half after it, which reads 1 - mu."""
+    return (normal + 1.0 - inverted) / 2
+
+
+def rises(means, count):
+    return len(means) == count and all(later > earlier for earlier, later in zip(means, means[1:]))
+
+
 def run(name, binary, parameters, *plusargs):
     command = ["vvp", "-n", str(BUILD / binary), f"+params={parameters}", *plusargs]
     result = subprocess.run(command, capture_output=True, text=True, timeout=600)
@@ -56,7 +65,7 @@ def main():
         failures += count
         if pairs:
             normal, inverted = pairs[0]
-            means.append((normal + 1.0 - inverted) / 2)
+            means.append(chopped_mean(normal, inverted))
             ideal = model.ideal_mean(temp)
             print(f"mu_{label} = {means[-1]:.5f}")
             print(f"mu_ideal_{label} = {ideal:.5f}")
@@ -64,7 +73,7 @@ def main():
                 print(f"fail: the chopped mean at {temp} C is {means[-1]:.5f}, the bridge equations give {ideal:.5f}")
                 failures += 1
 
-    if len(means) != len(TEMPERATURES) or any(later <= earlier for earlier, later in zip(means, means[1:])):
+    if not rises(means, len(TEMPERATURES)):
         print(f"fail: the chopped mean does not rise with temperature: {means}")
         failures += 1
 

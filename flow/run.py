@@ -27,6 +27,10 @@ def figure(log, name):
     return float(found.group(1))
 
 
+def worst_slack(report, corner):
+    return min(figure(report, f"setup_slack_{corner}"), figure(report, f"hold_slack_{corner}"))
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
@@ -59,8 +63,6 @@ def main():
     route = json.loads((LOGS / "5_2_route.json").read_text())
     drc = int(route["detailedroute__route__drc_errors"])
     antenna = int(figure(report, "antenna_violations"))
-    slow = min(figure(report, "setup_slack_slow"), figure(report, "hold_slack_slow"))
-    fast = min(figure(report, "setup_slack_fast"), figure(report, "hold_slack_fast"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"drc_violations = {drc}")
@@ -69,8 +71,8 @@ def main():
     for corner in ["slow", "fast"]:
         print(f"setup_slack_{corner}_ns = {figure(report, f'setup_slack_{corner}'):.3f}")
         print(f"hold_slack_{corner}_ns = {figure(report, f'hold_slack_{corner}'):.3f}")
-    print(f"slack_slow_ns = {slow:.3f}")
-    print(f"slack_fast_ns = {fast:.3f}")
+    print(f"slack_slow_ns = {worst_slack(report, 'slow'):.3f}")
+    print(f"slack_fast_ns = {worst_slack(report, 'fast'):.3f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 
