@@ -53,8 +53,9 @@ def run(name, binary, parameters, *plusargs):
 def main():
     failures = 0
 
-    # every reference setting, and inversions every 64 drive cycles
-    count, _ = run("settings", "sirta_ctrl_tb_short.vvp", write_parameters(27), "+settings", "+cycles=900")
+    # every reference setting across two inversions, with a chop half of 64 drive cycles
+    count, _ = run("settings", "sirta_ctrl_tb_short.vvp", write_parameters(27), "+settings", "+setting_cycles=130",
+                   "+cycles=2700")
     failures += count
 
     # a real 5 ms inversion at both ends of the range and between

@@ -32,6 +32,8 @@ module sirta_ctrl_tb #(
     int         inversions = 0;
     int         count_from_half = 0;
     int         cycles = 5200;
+    int         setting_cycles = 8;
+    int         covered [16][2];
     int         tolerance = 4;
     int         half_bits [MAX_HALVES];
     int         half_ones [MAX_HALVES];
@@ -136,6 +138,7 @@ module sirta_ctrl_tb #(
         expect_level("CMPCK", cmpck_pin, half ? k == 15 : k == 0, half);
         expect_level("RST", rst_pin, cycle_reset, half);
         slots++;
+        covered[cycle_setting][cycle_chop]++;
     endtask
 
     task automatic apply_setting(logic [3:0] value);
@@ -172,9 +175,14 @@ module sirta_ctrl_tb #(
     initial begin
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("tolerance=%d", tolerance));
+        void'($value$plusargs("setting_cycles=%d", setting_cycles));
         for (int half = 0; half < MAX_HALVES; half++) begin
             half_bits[half] = 0;
             half_ones[half] = 0;
+        end
+        for (int setting = 0; setting < 16; setting++) begin
+            covered[setting][0] = 0;
+            covered[setting][1] = 0;
         end
 
         #5 rst_n = 1'b0;
@@ -187,10 +195,16 @@ module sirta_ctrl_tb #(
             wait (released);
             for (int setting = 0; setting < 16; setting++) begin
                 apply_setting(setting[3:0]);
-                repeat (8 * 16) @(negedge clk);
+                repeat (setting_cycles * 16) @(negedge clk);
             end
             apply_setting(RESET_SETTING);
             count_from_half = cycle / CHOP_CYCLES + 1;
+
+            // every setting must have been seen in both chop states
+            for (int setting = 0; setting < 16; setting++)
+                for (int state = 0; state < 2; state++)
+                    if (covered[setting][state] == 0)
+                        fail($sformatf("setting %0d was never checked in chop state %0d", setting, state));
         end
 
         wait (released && cycle >= cycles);
