@@ -1,0 +1,261 @@
+"""Resolution of a 10 ms conversion: the front end's .noise at the corner, fed into the model."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import drift
+import spicerun
+
+sys.path.insert(0, str(spicerun.ROOT))
+from model import resolution  # noqa: E402
+
+DRIVE_HZ = 500e3
+HARMONICS = 63
+LOW_FREQUENCIES = (10, 100, 1e3, 10e3)
+DECK_MINUTES = 4
+# the op-amp's nets after its output chopper; a device on one of them, or on a resistor string
+# that ends on one, stands outside the chopper
+SECOND_STAGE_NETS = {"xa", "xb", "ga", "gb", "outp", "outn", "pb", "cmc", "ckb", "ckd"}
+KIT_DEVICE = re.compile(r"sky130_fd_pr__(\w+)")
+# a device's own total in a noise summary, not its parts (1overf, thermal, id and so on)
+DEVICE_NOISE = re.compile(r"^onoise\.m\.(.+\.m[^.]+)$|^onoise_r\.(.+\.[^.]+)$")
+PARTS = re.compile(r"_(1overf|thermal)$")
+GROUPS = (("xbridge.", "bridge"), ("xint1.xopamp.", "opamp"), ("xint1.xh", "hold"), ("xbias.", "bias"),
+          ("xdrive.", "drive"), ("xint1.xchin.", "chopper"))
+BOLTZMANN = 1.380649e-23
+
+
+def int1_copy():
+    """sirta_int1 as drawn in cir/, with the op-amp inputs and C_int's plates brought out, and C_int
+    bridged for the operating point.
+
+    The op-amp's inputs become ports YPI/YNI, so that a source in series with them can refer the
+    second stage's noise to the input. C_int's plates (SP, SN, OP, ON) become ports so that the bench
+    can read the charge that the demodulated current leaves on them. An inductor across each C_int
+    gives the differential loop a dc path; it is open at every frequency measured and makes no noise.
+    """
+    text = (spicerun.ROOT / "cir" / "sirta_int1.spice").read_text()
+    changes = [
+        (r"(?im)^\.subckt\s+sirta_int1\s+(.*)$", r".subckt sirta_int1_noise \1 YPI YNI SP SN OP ON"),
+        (r"(?im)^(XOPAMP\s+\S+\s+\S+\s+)YP\s+YN\b", r"\1YPI YNI"),
+        (r"(?im)^\.ends\b.*$", "LHOLDP SP ON 1e6\nLHOLDN SN OP 1e6\n.ends"),
+    ]
+    for pattern, replacement in changes:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise spicerun.SimulationError(f"cir/sirta_int1.spice: {pattern} matched {count} times, not once")
+    return text
+
+
+def front_end_deck(includes):
+    harmonics = f"lin {(HARMONICS + 1) // 2} {DRIVE_HZ:g} {HARMONICS * DRIVE_HZ:g}"
+    low = f"dec 1 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
+    body = f"""
+{includes}
+.include {spicerun.ROOT}/cir/sirta_int2.spice
+{int1_copy()}
+vsupply vdd 0 {{vdd}}
+
+* bias, drive held high, bridge, comparator bias returned to vdd
+xbias vdd 0 vcm iopa isf iota icmp sirta_bias
+vcmp vdd icmp 0
+vdrv drvsrc 0 {{vdd}}
+rdrv drvsrc drv 200
+xdrive vdd 0 drv dp dn sirta_drive
+xbridge dp dn yp yn 0 sirta_bridge
+
+* reference and reset held static
+vref refsrc 0 {{vdd}}
+rref refsrc ref 200
+vrst rstsrc 0 0
+rrst rstsrc rst 200
+
+* a differential current at the virtual ground, as the bridge gives it, and a source in series
+* with each op-amp input
+itest yp yn dc 0 ac 1
+vinjp ypi yp dc 0 ac 0
+vinjn yni yn dc 0 ac 0
+xint1 vdd 0 yp yn ref rst vcm iopa isf bp bn ypi yni sp sn op on sirta_int1_noise
+
+* the voltage across both integrating capacitors: the charge of the demodulated current alone,
+* without the op-amp's own voltage noise that the output carries beside it
+bcharge charge 0 v = v(sp) - v(on) - v(sn) + v(op)
+
+* second integrator sampling; its reset held on gives the ota a dc point
+vp1 p1src 0 {{vdd}}
+rp1 p1src p1 200
+vp2 p2src 0 0
+rp2 p2src p2 200
+vrst2 rst2src 0 {{vdd}}
+rrst2 rst2src rst2 200
+xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
+
+.nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5
+
+.control
+set filetype=ascii
+* REF high, then low: densities at the odd harmonics of the drive, referred to itest
+noise v(charge) itest {harmonics} 1
+setplot previous
+write noise_ref1.raw
+alter vref dc=0
+noise v(charge) itest {harmonics} 1
+setplot previous
+write noise_ref0.raw
+
+* the second stage at low frequency, referred to the op-amp input, REF high
+alter vref dc={os.environ["SIGNOFF_VDD"]}
+alter @itest[acmag]=0
+alter @vinjp[acmag]=1
+noise v(op,on) vinjp {low} 1
+setplot previous
+write noise_low.raw
+.endc
+"""
+    return spicerun.write_deck("noise_front", body)
+
+
+def read_raw(path):
+    """Names and rows of a real ascii raw file."""
+    lines = Path(path).read_text().split("\n")
+    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split("\t")[2] for index in range(count)]
+    numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    rows = np.array([float(x) for x in numbers]).reshape(points, count + 1)[:, 1:]
+    return names, rows
+
+
+def read_columns(path, count):
+    """The value columns of an ngspice wrdata file, one (x, y) pair per vector."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * count:
+        raise spicerun.SimulationError(f"{path} has {table.shape[1]} columns, and {2 * count} were expected")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def kit_devices(subckt):
+    """{instance: (nodes, kit model)} of the kit devices in one subcircuit of the simulated netlist."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    found = re.search(rf"(?ims)^\.subckt\s+{subckt}\b.*?^\.ends", text)
+    if not found:
+        raise spicerun.SimulationError(f"the netlist holds no {subckt}")
+    devices = {}
+    for line in found.group(0).lower().replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        for index, word in enumerate(words[1:], start=1):
+            if KIT_DEVICE.match(word):
+                devices[words[0]] = (words[1:index], word)
+                break
+    return devices
+
+
+def second_stage(devices):
+    """The op-amp's devices after its output chopper: a transistor with a terminal on one of its nets,
+    or a resistor in a string that reaches one."""
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for nodes, model in devices.values():
+        if "res" in model:
+            ends = [node for node in nodes[:2] if node not in ("vdd", "vss")]
+            if len(ends) == 2:
+                parent[root(ends[0])] = root(ends[1])
+    reached = {root(net) for net in SECOND_STAGE_NETS}
+    found = set()
+    for name, (nodes, model) in devices.items():
+        terminals = nodes[:2] if "res" in model else nodes[:3]
+        if "fet" in model and SECOND_STAGE_NETS & set(terminals):
+            found.add(name)
+        elif "res" in model and any(root(node) in reached for node in terminals):
+            found.add(name)
+    if not found:
+        raise spicerun.SimulationError("no op-amp device stands after the output chopper")
+    return found
+
+
+def contributions(path):
+    """Frequencies, input-referred total density, and each device's input-referred density, from a noise summary."""
+    names, rows = read_raw(path)
+    index = {name: position for position, name in enumerate(names)}
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in index:
+            raise spicerun.SimulationError(f"{path} holds no {needed}")
+    frequency = rows[:, index["frequency"]]
+    total = rows[:, index["inoise_spectrum"]]
+    gain = rows[:, index["onoise_spectrum"]] / total
+    devices = {}
+    for name, position in index.items():
+        match = DEVICE_NOISE.match(name)
+        if match and not PARTS.search(name):
+            path_name = match.group(1) or match.group(2)
+            devices[path_name] = devices.get(path_name, 0.0) + (rows[:, position] / gain) ** 2
+    if not devices:
+        raise spicerun.SimulationError(f"{path} holds no device's noise")
+    return frequency, total, {name: np.sqrt(power) for name, power in devices.items()}
+
+
+def group(name):
+    for prefix, label in GROUPS:
+        if name.startswith(prefix):
+            return label
+    return "other"
+
+
+def measure():
+    includes = drift.leaf_includes()
+    deck = front_end_deck(includes)
+    spicerun.run_all([deck], minutes=DECK_MINUTES)
+    folder = spicerun.folder()
+
+    # white current at the virtual ground, REF in each state
+    powers = []
+    for state in ("ref1", "ref0"):
+        frequency, total, devices = contributions(folder / f"noise_{state}.raw")
+        powers.append(total ** 2)
+        shares = {}
+        for name, density in devices.items():
+            shares[group(name)] = shares.get(group(name), 0.0) + density[0] ** 2
+        resistors = sum(density[0] ** 2 for name, density in devices.items()
+                        if name.startswith("xbridge.") and "res_generic_po" in name)
+        if resistors <= 0:
+            raise spicerun.SimulationError("the bridge's poly resistors make no noise")
+        for label in sorted(shares):
+            print(f"in_{label}_{state}_fa_rthz = {math.sqrt(shares[label]) * 1e15:.2f}")
+        print(f"in_500khz_{state}_fa_rthz = {total[0] * 1e15:.2f}")
+    density = np.sqrt(np.mean(powers, axis=0))
+    for order in (1, 3, 9, 31, 63):
+        print(f"in_h{order}_fa_rthz = {density[(order - 1) // 2] * 1e15:.2f}")
+    folded = resolution.folded_density(frequency, density, DRIVE_HZ)
+    print(f"noise_in_a_rthz = {folded:.4e}")
+
+    # second stage, in step with REF
+    frequency, total, devices = contributions(folder / "noise_low.raw")
+    opamp = kit_devices("sirta_opamp")
+    after = second_stage(opamp)
+    power = np.zeros_like(total)
+    for name, density in devices.items():
+        parts = name.split(".")
+        if parts[:2] == ["xint1", "xopamp"] and parts[2] in after:
+            power += density ** 2
+    for value, hertz in zip(np.sqrt(power), frequency):
+        print(f"vm_{hertz:.0f}hz_nv_rthz = {value * 1e9:.4f}")
+    white, corner = resolution.flicker_fit(frequency, np.sqrt(power))
+    print(f"noise_vm_v_rthz = {white:.4e}")
+    print(f"noise_vm_corner_hz = {corner:.1f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(measure)
