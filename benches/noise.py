@@ -12,9 +12,20 @@ import drift
 import spicerun
 
 sys.path.insert(0, str(spicerun.ROOT))
-from model import resolution  # noqa: E402
+from model import decimate, model, resolution, trim  # noqa: E402
+from model.trim_polynomial import COEFFICIENTS  # noqa: E402
 
 DRIVE_HZ = 500e3
+CYCLE_S = 1 / DRIVE_HZ
+CYCLES = 2 * decimate.CHOP_CYCLES
+CHARACTERISED = (-40, 125)
+SEEDS = range(1, 201)
+QUANTIZATION_STEPS = 40
+QUANTIZATION_SPAN_K = 0.2
+# REF rises 5 (bit 1) and 3 (bit 0) CLK periods after DRV
+REFERENCE_LAG_S = (625e-9, 375e-9)
+BALANCE_MV = {"out_diff_mv": 20, "out_cm_error_mv": 100, "in_cm_error_mv": 100}
+ESTIMATE = "(estimate from .noise with REF held, model conversions)"
 HARMONICS = 63
 LOW_FREQUENCIES = (10, 100, 1e3, 10e3)
 DECK_MINUTES = 4
@@ -99,6 +110,15 @@ xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
 
 .control
 set filetype=ascii
+
+* the loop must hold its balance: a latched integrator gives densities that mean nothing
+op
+let out_diff_mv = 1000*(v(op)-v(on))
+let out_cm_error_mv = 1000*((v(op)+v(on))/2-v(vcm))
+let in_cm_error_mv = 1000*((v(yp)+v(yn))/2-v(vcm))
+echo "out_diff_mv = $&out_diff_mv"
+echo "out_cm_error_mv = $&out_cm_error_mv"
+echo "in_cm_error_mv = $&in_cm_error_mv"
 * REF high, then low: densities at the odd harmonics of the drive, referred to itest
 noise v(charge) itest {harmonics} 1
 setplot previous
@@ -214,11 +234,17 @@ def group(name):
     return "other"
 
 
-def measure():
-    includes = drift.leaf_includes()
-    deck = front_end_deck(includes)
-    spicerun.run_all([deck], minutes=DECK_MINUTES)
+def front_end_noise():
+    """The model's noise parameters from the front end's .noise at the corner."""
+    deck = front_end_deck(drift.leaf_includes())
+    [(values, failed)] = spicerun.run_all([deck], minutes=DECK_MINUTES)
     folder = spicerun.folder()
+    for name, limit in BALANCE_MV.items():
+        value = spicerun.need(values, failed, name, deck.name)
+        print(f"{name} = {value:.3f}")
+        if abs(value) > limit:
+            raise spicerun.SimulationError(f"{deck.name}: {name} is {value:.1f} mV, so the operating point is not "
+                                           f"the integrator's balance")
 
     # white current at the virtual ground, REF in each state
     powers = []
@@ -234,17 +260,15 @@ def measure():
             raise spicerun.SimulationError("the bridge's poly resistors make no noise")
         for label in sorted(shares):
             print(f"in_{label}_{state}_fa_rthz = {math.sqrt(shares[label]) * 1e15:.2f}")
-        print(f"in_500khz_{state}_fa_rthz = {total[0] * 1e15:.2f}")
     density = np.sqrt(np.mean(powers, axis=0))
     for order in (1, 3, 9, 31, 63):
         print(f"in_h{order}_fa_rthz = {density[(order - 1) // 2] * 1e15:.2f}")
     folded = resolution.folded_density(frequency, density, DRIVE_HZ)
-    print(f"noise_in_a_rthz = {folded:.4e}")
+    print(f"in_folded_fa_rthz = {folded * 1e15:.2f}")
 
     # second stage, in step with REF
     frequency, total, devices = contributions(folder / "noise_low.raw")
-    opamp = kit_devices("sirta_opamp")
-    after = second_stage(opamp)
+    after = second_stage(kit_devices("sirta_opamp"))
     power = np.zeros_like(total)
     for name, density in devices.items():
         parts = name.split(".")
@@ -253,8 +277,62 @@ def measure():
     for value, hertz in zip(np.sqrt(power), frequency):
         print(f"vm_{hertz:.0f}hz_nv_rthz = {value * 1e9:.4f}")
     white, corner = resolution.flicker_fit(frequency, np.sqrt(power))
-    print(f"noise_vm_v_rthz = {white:.4e}")
-    print(f"noise_vm_corner_hz = {corner:.1f}")
+
+    # itest carries one half's current, and the model integrates the difference of the halves
+    return {"noise_in_a_rthz": float(2 * folded), "noise_vm_v_rthz": float(white), "noise_vm_corner_hz": float(corner)}
+
+
+def harmonic_sum(parameters, name, lag_s=0.0):
+    """sum over n of Re(Y_n exp(j n w lag)) / n^2 for one of the model's bridge admittances."""
+    total = 0.0
+    for order in model.HARMONICS:
+        value = complex(parameters[f"{name}{order}_re"], parameters[f"{name}{order}_im"])
+        total += (value * np.exp(2j * math.pi * order * DRIVE_HZ * lag_s)).real / order ** 2
+    return total
+
+
+def reading(parameters, seed=1):
+    return decimate.reading(model.convert(parameters, CYCLES, seed=seed))
+
+
+def measure():
+    noise = front_end_noise()
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    table = model.characterise(list(CHARACTERISED))
+    quiet = model.parameters(table, temp)
+    for name, value in noise.items():
+        if quiet.get(name) != 0:
+            raise spicerun.SimulationError(f"the characterised parameters already hold {name}")
+        print(f"{name} = {value:.4e}")
+
+    # the trim's slope at this corner, from noise-free conversions at the trim points
+    fit = trim.TwoPoint.from_means(reading(model.parameters(table, trim.TRIM_LOW_C)),
+                                   reading(model.parameters(table, trim.TRIM_HIGH_C)), COEFFICIENTS)
+
+    noisy = dict(quiet, **noise)
+    readings = [decimate.reading(stream) for stream in model.convert_many(noisy, CYCLES, SEEDS)]
+    rms, uncertainty = resolution.rms_with_uncertainty(readings)
+    slope = abs(fit.slope(float(np.mean(readings))))
+    print(f"slope_k = {slope:.2f}")
+    print(f"res_mk = {rms * slope * 1e3:.4f} {ESTIMATE}")
+    print(f"res_mk_uncertainty = {uncertainty * slope * 1e3:.4f} {ESTIMATE}")
+
+    # deterministic estimate: the densities through the decimator's weights, in units of the bitstream
+    # mean, and the quantization error left by a noise-free sweep across a few steps of the reading
+    vdd = quiet["vdd_v"]
+    swing = abs(vdd * 8 / math.pi ** 2 * (harmonic_sum(quiet, "bridge_y", REFERENCE_LAG_S[1])
+                                           - harmonic_sum(quiet, "bridge_y", REFERENCE_LAG_S[0])))
+    conductance = 8 / math.pi ** 2 * harmonic_sum(quiet, "bridge_yout")
+    current = resolution.white_rms(noise["noise_in_a_rthz"], CYCLE_S) / swing
+    vm = math.hypot(resolution.white_rms(noise["noise_vm_v_rthz"], CYCLE_S),
+                    resolution.flicker_rms(noise["noise_vm_v_rthz"], noise["noise_vm_corner_hz"], CYCLE_S))
+    vm *= conductance / swing
+    steps = temp + QUANTIZATION_SPAN_K * np.linspace(-0.5, 0.5, QUANTIZATION_STEPS)
+    sweep = np.array([reading(model.parameters(table, float(step))) for step in steps])
+    quantization = float(np.std(sweep - np.polyval(np.polyfit(steps, sweep, 1), steps), ddof=2))
+    for label, value in (("in", current), ("vm", vm), ("quantization", quantization)):
+        print(f"res_det_{label}_mk = {value * slope * 1e3:.4f} {ESTIMATE}")
+    print(f"res_det_mk = {math.sqrt(current ** 2 + vm ** 2 + quantization ** 2) * slope * 1e3:.4f} {ESTIMATE}")
 
 
 if __name__ == "__main__":

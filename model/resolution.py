@@ -71,20 +71,21 @@ def white_rms(density, cycle_s, chop_cycles=decimate.CHOP_CYCLES):
     return density * math.sqrt(np.sum(weights ** 2) / (2 * cycle_s))
 
 
-def flicker_rms(white, corner_hz, cycle_s, chop_cycles=decimate.CHOP_CYCLES, lowest_hz=0.01):
+def flicker_rms(white, corner_hz, cycle_s, chop_cycles=decimate.CHOP_CYCLES, points=1 << 20):
     """rms of a conversion's reading for the 1/f part (white^2 * corner/f) of a density that the
-    drive inversion cancels at dc, integrated from lowest_hz up to half the drive rate."""
+    drive inversion cancels at dc, integrated up to half the drive rate on a grid of fs/points.
+
+    Below the first grid frequency the inversion leaves a response that falls as f^2, so the
+    part left out is far below the rest.
+    """
     if corner_hz == 0:
         return 0.0
     weights, signs = conversion_weights(chop_cycles)
-    steps = weights * signs
-    frequencies = np.geomspace(lowest_hz, 0.5 / cycle_s, 1500)
-    moments = np.arange(len(steps)) * cycle_s
-    response = np.concatenate([np.abs(np.exp(-2j * math.pi * np.outer(chunk, moments)) @ steps)
-                               for chunk in np.array_split(frequencies, 10)])
+    response = np.abs(np.fft.rfft(weights * signs, n=points))[1:]
+    frequencies = np.arange(1, len(response) + 1) / (points * cycle_s)
     response *= np.abs(np.sinc(frequencies * cycle_s))
-    power = white ** 2 * corner_hz / frequencies * response ** 2
-    return math.sqrt(np.trapezoid(power, frequencies))
+    step = 1 / (points * cycle_s)
+    return math.sqrt(np.sum(white ** 2 * corner_hz / frequencies * response ** 2) * step)
 
 
 def rms_with_uncertainty(readings):

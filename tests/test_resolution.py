@@ -63,8 +63,8 @@ def test_flicker_is_cancelled_at_dc_by_the_inversion():
     high = resolution.flicker_rms(1e-9, 1000, 2e-6)
     assert high == pytest.approx(math.sqrt(10) * low, rel=1e-6)
     assert resolution.flicker_rms(1e-9, 0, 2e-6) == 0
-    # the result settles as the lowest frequency falls, because the inversion removes dc
-    assert resolution.flicker_rms(1e-9, 1000, 2e-6, lowest_hz=1e-3) == pytest.approx(high, rel=0.01)
+    # a finer grid reaches lower frequencies and changes little, because the inversion removes dc
+    assert resolution.flicker_rms(1e-9, 1000, 2e-6, points=1 << 22) == pytest.approx(high, rel=0.01)
 
 
 def test_rms_with_uncertainty():
