@@ -80,6 +80,12 @@ build/model/verilator/Vsirta_system: $(MODEL) model/sirta_system_main.cpp
 
 test pytest signoff: model
 
+# the trim's fixed polynomial, fitted to a nominal trim run at tt; model/trim_polynomial.py is committed
+.PHONY: trim-fit
+trim-fit: gds model
+	signoff sim signoff/sirta.toml trim --corner tt --samples 0 --out build/trim_fit
+	$(PYTHON) -m model.trim_fit $$(find build/trim_fit -name trim_sweep.csv)
+
 test: rtl rtl-timing pytest signoff
 
 # drawn blocks, and the bridge's own extraction from Magic's; GDS and netlists stay under build/
