@@ -24,7 +24,8 @@ QUANTIZATION_STEPS = 40
 QUANTIZATION_SPAN_K = 0.2
 # REF rises 5 (bit 1) and 3 (bit 0) CLK periods after DRV
 REFERENCE_LAG_S = (625e-9, 375e-9)
-BALANCE_MV = {"out_diff_mv": 20, "out_cm_error_mv": 100, "in_cm_error_mv": 100}
+BALANCE_MV = {f"{name}_{state}_mv": limit for state in ("ref1", "ref0")
+              for name, limit in (("out_diff", 20), ("out_cm_error", 100), ("in_cm_error", 100))}
 ESTIMATE = "(estimate from .noise with REF held, model conversions)"
 HARMONICS = 63
 LOW_FREQUENCIES = (10, 100, 1e3, 10e3)
@@ -38,7 +39,7 @@ DEVICE_NOISE = re.compile(r"^onoise\.m\.(.+\.m[^.]+)$|^onoise_r\.(.+\.[^.]+)$")
 PARTS = re.compile(r"_(1overf|thermal)$")
 GROUPS = (("xbridge.", "bridge"), ("xint1.xopamp.", "opamp"), ("xint1.xh", "hold"), ("xbias.", "bias"),
           ("xdrive.", "drive"), ("xint1.xchin.", "chopper"))
-BOLTZMANN = 1.380649e-23
+START_NODESET = ".nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5\n"
 
 
 def int1_copy():
@@ -63,10 +64,8 @@ def int1_copy():
     return text
 
 
-def front_end_deck(includes):
-    harmonics = f"lin {(HARMONICS + 1) // 2} {DRIVE_HZ:g} {HARMONICS * DRIVE_HZ:g}"
-    low = f"dec 1 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
-    body = f"""
+def front_end_circuit(includes):
+    return f"""
 {includes}
 .include {spicerun.ROOT}/cir/sirta_int2.spice
 {int1_copy()}
@@ -105,25 +104,52 @@ rp2 p2src p2 200
 vrst2 rst2src 0 {{vdd}}
 rrst2 rst2src rst2 200
 xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
+"""
 
-.nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5
+
+def starting_point(circuit):
+    """Node voltages of the operating point, found once with gmin and source stepping, as nodesets.
+
+    Each later analysis solves its own operating point, which then takes a few Newton steps instead
+    of seconds of stepping. Nodes near a rail are left out, because the chopper drivers change state."""
+    control = ".control\nop\nset filetype=ascii\nwrite start.raw all\n.endc\n"
+    deck = spicerun.write_deck("noise_start", circuit + START_NODESET + control)
+    spicerun.run(deck, DECK_MINUTES)
+    names, rows = read_raw(deck.parent / "start.raw")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    return "\n".join(f".nodeset {name}={value:.9g}" for name, value in zip(names, rows[0])
+                     if name.startswith("v(") and "#" not in name and 0.05 < value < supply - 0.05)
+
+
+def balance(state):
+    return f"""op
+let out_diff_{state}_mv = 1000*(v(op)-v(on))
+let out_cm_error_{state}_mv = 1000*((v(op)+v(on))/2-v(vcm))
+let in_cm_error_{state}_mv = 1000*((v(yp)+v(yn))/2-v(vcm))
+echo "out_diff_{state}_mv = $&out_diff_{state}_mv"
+echo "out_cm_error_{state}_mv = $&out_cm_error_{state}_mv"
+echo "in_cm_error_{state}_mv = $&in_cm_error_{state}_mv"
+"""
+
+
+def front_end_deck(circuit, nodesets):
+    harmonics = f"lin {(HARMONICS + 1) // 2} {DRIVE_HZ:g} {HARMONICS * DRIVE_HZ:g}"
+    low = f"dec 1 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
+    body = f"""{circuit}
+{nodesets}
+.option gminsteps=0
 
 .control
 set filetype=ascii
 
-* the loop must hold its balance: a latched integrator gives densities that mean nothing
-op
-let out_diff_mv = 1000*(v(op)-v(on))
-let out_cm_error_mv = 1000*((v(op)+v(on))/2-v(vcm))
-let in_cm_error_mv = 1000*((v(yp)+v(yn))/2-v(vcm))
-echo "out_diff_mv = $&out_diff_mv"
-echo "out_cm_error_mv = $&out_cm_error_mv"
-echo "in_cm_error_mv = $&in_cm_error_mv"
+* the loop must hold its balance in each REF state: a latched integrator gives densities that mean nothing
 * REF high, then low: densities at the odd harmonics of the drive, referred to itest
+{balance("ref1")}
 noise v(charge) itest {harmonics} 1
 setplot previous
 write noise_ref1.raw
 alter vref dc=0
+{balance("ref0")}
 noise v(charge) itest {harmonics} 1
 setplot previous
 write noise_ref0.raw
@@ -236,8 +262,9 @@ def group(name):
 
 def front_end_noise():
     """The model's noise parameters from the front end's .noise at the corner."""
-    deck = front_end_deck(drift.leaf_includes())
-    [(values, failed)] = spicerun.run_all([deck], minutes=DECK_MINUTES)
+    circuit = front_end_circuit(drift.leaf_includes())
+    deck = front_end_deck(circuit, starting_point(circuit))
+    values, failed = spicerun.run(deck, DECK_MINUTES)
     folder = spicerun.folder()
     for name, limit in BALANCE_MV.items():
         value = spicerun.need(values, failed, name, deck.name)
