@@ -1,8 +1,15 @@
-"""Whole modulator at -40 and 125 C, one after the other, at the corner's process and supply."""
+"""Whole modulator at -40 and 125 C, one after the other, at the corner's process and supply, then the
+real-number model with parameters from block simulations at the same corner, over the same 64 drive cycles."""
+
+import sys
 
 import spicerun
 
+sys.path.insert(0, str(spicerun.ROOT))
+from model import model  # noqa: E402
+
 TEMPERATURES = {"cold": -40, "hot": 125}
+CYCLES = 64
 
 
 def measure():
@@ -19,6 +26,16 @@ def measure():
         print(f"logic_reversals_{name} = {values['cosim_reversals']}")
         print(f"logic_reversal_max_{name}_ns = {values['cosim_reversal_max_ns']:.3f}")
     print(f"dmu = {mu['hot'] - mu['cold']:.5f}")
+
+    # the model from the same power-up reset, noise off
+    table = model.characterise(list(TEMPERATURES.values()))
+    errors = []
+    for name, temp in TEMPERATURES.items():
+        rows = model.convert(model.parameters(table, temp), CYCLES)
+        model_mu = rows["bit"].mean()
+        errors.append(abs(model_mu - mu[name]))
+        print(f"model_mu_{name} = {model_mu:.5f}")
+    print(f"model_err = {max(errors):.5f}")
 
 
 if __name__ == "__main__":

@@ -99,6 +99,63 @@ def ideal_mean(temp, harmonics=2001):
     return products["theta1"] / (products["theta1"] - products["theta0"])
 
 
+NOISE = {"noise_in_a_rthz": 0.0, "noise_vm_v_rthz": 0.0, "noise_vm_corner_hz": 0.0}
+LEAVES = ("sirta_bias", "sirta_retime", "sirta_drive", "sirta_bridge", "sirta_chopper", "sirta_opamp",
+          "sirta_sfbuf", "sirta_ota", "sirta_comp")
+
+
+def characterise(temps):
+    """Block simulations at the corner that signoff gives, for the parameters at each of temps.
+
+    The bridge and the op-amp, OTA and followers are simulated at every temperature, each in one
+    ngspice session. The delays and the op-amp's output limits move little and smoothly with
+    temperature and are simulated at the ends of the range, the comparator's offset once in its
+    middle. Returns {"temp": temperatures, name: values}; a failed simulation raises."""
+    from model import params
+
+    temps = sorted({float(temp) for temp in temps})
+    if not temps:
+        raise ModelError("no temperatures to characterise")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace").lower()
+    absent = [leaf for leaf in LEAVES if not re.search(rf"(?m)^\s*\.subckt\s+{leaf}\b", netlist)]
+    if absent:
+        raise ModelError(f"the configuration supplies no {', '.join(absent)}: list every leaf in the bench's cell")
+
+    ends = sorted({temps[0], temps[-1]})
+    middle = [(temps[0] + temps[-1]) / 2]
+    rows = [dict() for _ in temps]
+    for block, points in ((params.bridge, temps), (params.amplifiers, temps), (params.delays, ends),
+                          (params.swing, ends), (params.comparator, middle)):
+        found = block(points)
+        for name in found[0]:
+            values = [entry[name] for entry in found]
+            for row, temp in zip(rows, temps):
+                row[name] = float(np.interp(temp, points, values))
+    cs_ci, cff_ci = int2_ratios()
+    for row in rows:
+        row.update({"int2_cs_ci": cs_ci, "int2_cff_ci": cff_ci})
+    table = {"temp": np.array(temps)}
+    for name in rows[0]:
+        table[name] = np.array([row[name] for row in rows])
+    return table
+
+
+def parameters(table, temp):
+    """The model's parameters at one temperature, by a polynomial through the nearest (up to four)
+    characterised temperatures, with the noise sources off."""
+    temps = np.asarray(table["temp"], dtype=float)
+    if not temps[0] - 1e-6 <= temp <= temps[-1] + 1e-6:
+        raise ModelError(f"{temp} C is outside the characterised {temps[0]:g} to {temps[-1]:g} C")
+    nearest = np.sort(np.argsort(np.abs(temps - temp), kind="stable")[:4])
+    points = temps[nearest]
+    weights = np.array([np.prod([(temp - other) / (point - other) for other in points if other != point])
+                        for point in points])
+    result = {name: float(np.dot(weights, np.asarray(values)[nearest]))
+              for name, values in table.items() if name != "temp"}
+    result.update(NOISE)
+    return result
+
+
 def write_parameters(parameters, path):
     Path(path).write_text("".join(f"{name} {value!r}\n" for name, value in parameters.items()))
 
