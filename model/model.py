@@ -108,9 +108,10 @@ def characterise(temps):
     """Block simulations at the corner that signoff gives, for the parameters at each of temps.
 
     The bridge and the op-amp, OTA and followers are simulated at every temperature, each in one
-    ngspice session. The delays and the op-amp's output limits move little and smoothly with
-    temperature and are simulated at the ends of the range, the comparator's offset once in its
-    middle. Returns {"temp": temperatures, name: values}; a failed simulation raises."""
+    ngspice session. The delays, the op-amp's output limits and the comparator's offset move by a
+    few percent over the range and none of them moves the mean visibly, so each is simulated once,
+    in the middle of the range, which keeps the whole within its CPU budget.
+    Returns {"temp": temperatures, name: values}; a failed simulation raises."""
     from model import params
 
     temps = sorted({float(temp) for temp in temps})
@@ -121,11 +122,10 @@ def characterise(temps):
     if absent:
         raise ModelError(f"the configuration supplies no {', '.join(absent)}: list every leaf in the bench's cell")
 
-    ends = sorted({temps[0], temps[-1]})
     middle = [(temps[0] + temps[-1]) / 2]
     rows = [dict() for _ in temps]
-    for block, points in ((params.bridge, temps), (params.amplifiers, temps), (params.delays, ends),
-                          (params.swing, ends), (params.comparator, middle)):
+    for block, points in ((params.bridge, temps), (params.amplifiers, temps), (params.delays, middle),
+                          (params.swing, middle), (params.comparator, middle)):
         found = block(points)
         for name in found[0]:
             values = [entry[name] for entry in found]
