@@ -1,0 +1,12 @@
+Op-amp operating points for the model's parameters
+==================================================
+
+The model's op-amp parameters come from the integrator of opamp_loop, at every temperature of a characterisation. Its operating point does not converge by gmin stepping, and source stepping takes about 760 Newton iterations (0.9 s of analysis at tt), which every ``ac`` repeats. The first version ran one operating point with REF high and one with REF low at each temperature, and at -40 C the REF-low point fell back to ngspice's transient operating point. That run gave 1.28 mV between the op-amp inputs where the true point (source stepping, run alone) gives 1e-12 V, so the offset in step with REF read 0.68 mV on a circuit without mismatch.
+
+Three changes fixed it:
+
+- A first session reaches one operating point by source stepping, in the middle of the temperature range, and writes every node voltage. The second session holds them as nodesets, and each operating point then converges in about ten Newton iterations (0.15 s). Nodesets that left out the nodes near either rail did not converge, even in the same REF state.
+- The offset in step with REF is taken from the REF-high point alone: the second stage's input offset is the Miller nodes' difference plus the output difference over A2, and it reaches the op-amp inputs divided by A1. On one mismatch sample (seed 7, tt, 27 C, schematic netlist as configured) the two-state difference gave -1.20 uV and the Miller-node figure -1.11 uV.
+- Every characterisation deck fails when an operating point falls back to a transient one, because its latches and keepers can settle anywhere.
+
+``reset`` reloads the whole netlist (about 1.3 s for this circuit), so the temperature is changed with ``option temp`` alone, which gives the same bridge admittance as a reset to 1e-10 relative, and each block sets its own sources.
