@@ -6,7 +6,7 @@ The model's op-amp parameters come from the integrator of opamp_loop, at every t
 Three changes fixed it:
 
 - A first session reaches one operating point by source stepping, in the middle of the temperature range, and writes every node voltage. The second session holds them as nodesets, and each operating point then converges in about ten Newton iterations (0.15 s). Nodesets that left out the nodes near either rail did not converge, even in the same REF state.
-- The offset in step with REF is taken from the REF-high point alone: the second stage's input offset is the Miller nodes' difference plus the output difference over A2, and it reaches the op-amp inputs divided by A1. On one mismatch sample (seed 7, tt, 27 C, schematic netlist as configured) the two-state difference gave -1.20 uV and the Miller-node figure -1.11 uV.
+- The offset in step with REF is taken from the REF-high point alone: the second stage's input offset is the Miller nodes' difference plus the output difference over A2, and it reaches the op-amp inputs divided by A1. On one mismatch sample (seed 7, tt, 27 C, drawn cells from their extraction and the rest from schematics) the two-state difference gave -1.20 uV and the Miller-node figure -1.11 uV.
 - Every characterisation deck fails when an operating point falls back to a transient one, because its latches and keepers can settle anywhere.
 
-``reset`` reloads the whole netlist (about 1.3 s for this circuit), so the temperature is changed with ``option temp`` alone, which gives the same bridge admittance as a reset to 1e-10 relative, and each block sets its own sources.
+``reset`` reloads the whole netlist (about 1.3 s for this circuit), so the temperature is changed with ``option temp`` alone, which gives the same bridge admittance as a reset to all ten printed digits, and each block sets its own sources.
