@@ -24,8 +24,10 @@ QUANTIZATION_STEPS = 40
 QUANTIZATION_SPAN_K = 0.2
 # REF rises 5 (bit 1) and 3 (bit 0) CLK periods after DRV
 REFERENCE_LAG_S = (625e-9, 375e-9)
-BALANCE_MV = {f"{name}_{state}_mv": limit for state in ("ref1", "ref0")
-              for name, limit in (("out_diff", 20), ("out_cm_error", 100), ("in_cm_error", 100))}
+STATES = ("ref1", "ref0")
+# the transfer from itest to the charge on C_int at the drive frequency, against 2/(w C_int): far
+# from 1, the integrator has lost its virtual ground
+TRANSFER_RANGE = (0.7, 1.3)
 ESTIMATE = "(estimate from .noise with REF held, model conversions)"
 HARMONICS = 63
 LOW_FREQUENCIES = (10, 100, 1e3, 10e3)
@@ -39,7 +41,6 @@ DEVICE_NOISE = re.compile(r"^onoise\.m\.(.+\.m[^.]+)$|^onoise_r\.(.+\.[^.]+)$")
 PARTS = re.compile(r"_(1overf|thermal)$")
 GROUPS = (("xbridge.", "bridge"), ("xint1.xopamp.", "opamp"), ("xint1.xh", "hold"), ("xbias.", "bias"),
           ("xdrive.", "drive"), ("xint1.xchin.", "chopper"))
-START_NODESET = ".nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5\n"
 
 
 def int1_copy():
@@ -107,60 +108,29 @@ xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
 """
 
 
-def starting_point(circuit):
-    """Node voltages of the operating point, found once with gmin and source stepping, as nodesets.
-
-    Each later analysis solves its own operating point, which then takes a few Newton steps instead
-    of seconds of stepping. Nodes near a rail are left out, because the chopper drivers change state."""
-    control = ".control\nop\nset filetype=ascii\nwrite start.raw all\n.endc\n"
-    deck = spicerun.write_deck("noise_start", circuit + START_NODESET + control)
-    spicerun.run(deck, DECK_MINUTES)
-    names, rows = read_raw(deck.parent / "start.raw")
-    supply = float(os.environ["SIGNOFF_VDD"])
-    return "\n".join(f".nodeset {name}={value:.9g}" for name, value in zip(names, rows[0])
-                     if name.startswith("v(") and "#" not in name and 0.05 < value < supply - 0.05)
-
-
-def balance(state):
-    return f"""op
-let out_diff_{state}_mv = 1000*(v(op)-v(on))
-let out_cm_error_{state}_mv = 1000*((v(op)+v(on))/2-v(vcm))
-let in_cm_error_{state}_mv = 1000*((v(yp)+v(yn))/2-v(vcm))
-echo "out_diff_{state}_mv = $&out_diff_{state}_mv"
-echo "out_cm_error_{state}_mv = $&out_cm_error_{state}_mv"
-echo "in_cm_error_{state}_mv = $&in_cm_error_{state}_mv"
-"""
-
-
-def front_end_deck(circuit, nodesets):
+def front_end_deck(circuit):
+    """Densities at the odd harmonics of the drive with REF held high, then low, and with REF high,
+    the second stage's noise at low frequency referred to the op-amp input."""
     harmonics = f"lin {(HARMONICS + 1) // 2} {DRIVE_HZ:g} {HARMONICS * DRIVE_HZ:g}"
     low = f"dec 1 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
     body = f"""{circuit}
-{nodesets}
-.option gminsteps=0
-
+.nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5
 .control
 set filetype=ascii
-
-* the loop must hold its balance in each REF state: a latched integrator gives densities that mean nothing
-* REF high, then low: densities at the odd harmonics of the drive, referred to itest
-{balance("ref1")}
 noise v(charge) itest {harmonics} 1
 setplot previous
 write noise_ref1.raw
-alter vref dc=0
-{balance("ref0")}
-noise v(charge) itest {harmonics} 1
-setplot previous
-write noise_ref0.raw
-
-* the second stage at low frequency, referred to the op-amp input, REF high
-alter vref dc={os.environ["SIGNOFF_VDD"]}
 alter @itest[acmag]=0
 alter @vinjp[acmag]=1
 noise v(op,on) vinjp {low} 1
 setplot previous
 write noise_low.raw
+alter vref dc=0
+alter @vinjp[acmag]=0
+alter @itest[acmag]=1
+noise v(charge) itest {harmonics} 1
+setplot previous
+write noise_ref0.raw
 .endc
 """
     return spicerun.write_deck("noise_front", body)
@@ -176,14 +146,6 @@ def read_raw(path):
     numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
     rows = np.array([float(x) for x in numbers]).reshape(points, count + 1)[:, 1:]
     return names, rows
-
-
-def read_columns(path, count):
-    """The value columns of an ngspice wrdata file, one (x, y) pair per vector."""
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 * count:
-        raise spicerun.SimulationError(f"{path} has {table.shape[1]} columns, and {2 * count} were expected")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
 def kit_devices(subckt):
@@ -233,7 +195,8 @@ def second_stage(devices):
 
 
 def contributions(path):
-    """Frequencies, input-referred total density, and each device's input-referred density, from a noise summary."""
+    """Frequencies, input-referred total density, each device's input-referred density, and the
+    transfer from the input source to the output, from a noise summary."""
     names, rows = read_raw(path)
     index = {name: position for position, name in enumerate(names)}
     for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
@@ -250,7 +213,7 @@ def contributions(path):
             devices[path_name] = devices.get(path_name, 0.0) + (rows[:, position] / gain) ** 2
     if not devices:
         raise spicerun.SimulationError(f"{path} holds no device's noise")
-    return frequency, total, {name: np.sqrt(power) for name, power in devices.items()}
+    return frequency, total, {name: np.sqrt(power) for name, power in devices.items()}, gain
 
 
 def group(name):
@@ -260,23 +223,24 @@ def group(name):
     return "other"
 
 
-def front_end_noise():
+def front_end_noise(cint_f):
     """The model's noise parameters from the front end's .noise at the corner."""
-    circuit = front_end_circuit(drift.leaf_includes())
-    deck = front_end_deck(circuit, starting_point(circuit))
-    values, failed = spicerun.run(deck, DECK_MINUTES)
+    deck = front_end_deck(front_end_circuit(drift.leaf_includes()))
+    spicerun.run(deck, DECK_MINUTES)
+    # a transient operating point can leave the integrator latched
+    if "Transient op started" in deck.with_suffix(".log").read_text(errors="replace"):
+        raise spicerun.SimulationError(f"{deck.name}: an operating point fell back to a transient run")
     folder = spicerun.folder()
-    for name, limit in BALANCE_MV.items():
-        value = spicerun.need(values, failed, name, deck.name)
-        print(f"{name} = {value:.3f}")
-        if abs(value) > limit:
-            raise spicerun.SimulationError(f"{deck.name}: {name} is {value:.1f} mV, so the operating point is not "
-                                           f"the integrator's balance")
 
     # white current at the virtual ground, REF in each state
     powers = []
-    for state in ("ref1", "ref0"):
-        frequency, total, devices = contributions(folder / f"noise_{state}.raw")
+    for state in STATES:
+        frequency, total, devices, transfer = contributions(folder / f"noise_{state}.raw")
+        share = transfer[0] * 2 * math.pi * frequency[0] * cint_f / 2
+        print(f"transfer_{state} = {share:.4f}")
+        if not TRANSFER_RANGE[0] < share < TRANSFER_RANGE[1]:
+            raise spicerun.SimulationError(f"{deck.name}: with REF {state[-1]} the charge on C_int takes {share:.3f} "
+                                           f"of the test current, so the integrator has lost its virtual ground")
         powers.append(total ** 2)
         shares = {}
         for name, density in devices.items():
@@ -294,7 +258,7 @@ def front_end_noise():
     print(f"in_folded_fa_rthz = {folded * 1e15:.2f}")
 
     # second stage, in step with REF
-    frequency, total, devices = contributions(folder / "noise_low.raw")
+    frequency, total, devices, _ = contributions(folder / "noise_low.raw")
     after = second_stage(kit_devices("sirta_opamp"))
     power = np.zeros_like(total)
     for name, density in devices.items():
@@ -323,10 +287,10 @@ def reading(parameters, seed=1):
 
 
 def measure():
-    noise = front_end_noise()
     temp = float(os.environ["SIGNOFF_TEMP"])
     table = model.characterise(list(CHARACTERISED))
     quiet = model.parameters(table, temp)
+    noise = front_end_noise(quiet["cint_f"])
     for name, value in noise.items():
         if quiet.get(name) != 0:
             raise spicerun.SimulationError(f"the characterised parameters already hold {name}")
@@ -354,7 +318,9 @@ def measure():
     vm = math.hypot(resolution.white_rms(noise["noise_vm_v_rthz"], CYCLE_S),
                     resolution.flicker_rms(noise["noise_vm_v_rthz"], noise["noise_vm_corner_hz"], CYCLE_S))
     vm *= conductance / swing
-    steps = temp + QUANTIZATION_SPAN_K * np.linspace(-0.5, 0.5, QUANTIZATION_STEPS)
+    first, last = float(table["temp"][0]), float(table["temp"][-1])
+    low = min(max(temp - QUANTIZATION_SPAN_K / 2, first), last - QUANTIZATION_SPAN_K)
+    steps = np.linspace(low, low + QUANTIZATION_SPAN_K, QUANTIZATION_STEPS)
     sweep = np.array([reading(model.parameters(table, float(step))) for step in steps])
     quantization = float(np.std(sweep - np.polyval(np.polyfit(steps, sweep, 1), steps), ddof=2))
     for label, value in (("in", current), ("vm", vm), ("quantization", quantization)):
