@@ -1,6 +1,8 @@
 Noise bench: the front end's operating point
 ============================================
 
-The front end with an inductor across each C_int has no direct Newton solution: ngspice needs gmin and source stepping, about 4 s at tt, and it does so again for every .noise and .ac because each analysis solves its own operating point. The first deck ran six analyses and took about 35 s of CPU time, more than half of the bench's budget before any model conversion. The bench now finds the operating point once, with the stepping, in a short deck of its own, and passes every node voltage away from the rails to the main deck as a nodeset. The main deck's operating points (a balance check in each REF state and three noise analyses) then take a few Newton steps each, it takes the input-referred density from ngspice's own inoise rather than from separate .ac runs, and the two decks need about 9 s together at tt, 125 C.
+The front end with an inductor across each C_int has no direct Newton solution: ngspice needs gmin and source stepping, about 4 s at tt, 125 C and 6 s at tt, -40 C, and it does so again for every .noise and .ac, because each analysis solves its own operating point. The first deck ran six analyses and took about 35 s of CPU time, more than half of the bench's budget before any model conversion. The deck now runs three noise analyses and no .ac (both REF states at the harmonics, and the low-frequency run for the second stage), and takes the transfer from ngspice's own inoise and onoise.
 
-Turning the stepping off to save time is not an option. ngspice then falls back to a transient operating point, which at tt, 125 C landed with the op-amp outputs at 1.74 V and the inputs at 1.13 V, a latched integrator whose noise means nothing. The deck therefore prints the integrator's balance first (differential output, output and input common mode against VCM) and the bench stops when it is off.
+Nodesets from a first stepped operating point did not help for long. At 125 C the later operating points then converged in a few Newton steps, but at -40 C they still needed source stepping, and with REF low and the REF-high nodesets Newton converged to a latched integrator (outputs 0.27 V apart at tt, -40 C).
+
+Turning the stepping off to save time is not an option either. ngspice then falls back to a transient operating point, which at tt, 125 C landed with the op-amp outputs at 1.74 V and the inputs at 1.13 V, and at tt, -40 C with REF low at 0.32 V. The bench therefore refuses a run whose log shows a transient operating point, and checks in each REF state that the charge on C_int takes the test current (its transfer at 500 kHz within 30 % of 2/(omega C_int)), which a latched integrator does not.
