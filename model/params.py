@@ -192,7 +192,8 @@ def starting_point(circuit, temp):
 def amplifiers(temps):
     """Op-amp gain, GBW, offset in step with REF and swing, follower gain and OTA gain, at each temperature."""
     circuit = amplifier_circuit()
-    nodesets = starting_point(circuit, (min(temps) + max(temps)) / 2)
+    # the op-amp converges most readily when cold, at every corner
+    nodesets = starting_point(circuit, min(temps))
     blocks = temperature_blocks(temps, AMPLIFIER_BLOCK)
     deck = spicerun.write_deck("model_amplifiers", f"{circuit}\n{nodesets}\n.option gminsteps=0\n.control\n{blocks}\n.endc\n")
     values, failed = run(deck)
