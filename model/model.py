@@ -107,10 +107,12 @@ LEAVES = ("sirta_bias", "sirta_retime", "sirta_drive", "sirta_bridge", "sirta_ch
 def characterise(temps):
     """Block simulations at the corner that signoff gives, for the parameters at each of temps.
 
-    The bridge and the op-amp, OTA and followers are simulated at every temperature, each in one
-    ngspice session. The delays, the op-amp's output limits and the comparator's offset move by a
-    few percent over the range and none of them moves the mean visibly, so each is simulated once,
-    in the middle of the range, which keeps the whole within its CPU budget.
+    The bridge is simulated at every temperature in one ngspice session. The op-amp, OTA and
+    followers are simulated at the ends and the middle of the range, one temperature after another
+    because each starts from the operating point of the one before. The delays, the op-amp's output
+    limits and the comparator's offset move by a few percent over the range and none of them moves
+    the mean visibly, so each is simulated once, in the middle. Values between those temperatures are
+    interpolated, which keeps the whole within its CPU budget.
     Returns {"temp": temperatures, name: values}; a failed simulation raises."""
     from model import params
 
@@ -123,8 +125,9 @@ def characterise(temps):
         raise ModelError(f"the configuration supplies no {', '.join(absent)}: list every leaf in the bench's cell")
 
     middle = [(temps[0] + temps[-1]) / 2]
+    span = sorted({temps[0], middle[0], temps[-1]})
     rows = [dict() for _ in temps]
-    for block, points in ((params.bridge, temps), (params.amplifiers, temps), (params.delays, middle),
+    for block, points in ((params.bridge, temps), (params.amplifiers, span), (params.delays, middle),
                           (params.swing, middle), (params.comparator, middle)):
         found = block(points)
         for name in found[0]:

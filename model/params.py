@@ -137,6 +137,8 @@ voinjp oln oinp dc 0 ac -0.5
 
 # the op-amp in opamp_loop's integrator, with the bridge and drive as its input load
 AMPLIFIER_BLOCK = f"""op
+set filetype=ascii
+write point.raw all
 let miller_t{{index}} = v(xopamp.xa) - v(xopamp.xb)
 let output_t{{index}} = v(op) - v(on)
 print miller_t{{index}} output_t{{index}}
@@ -173,14 +175,9 @@ def amplifier_circuit():
     return "\n".join(lines) + OTA_CIRCUIT
 
 
-def starting_point(circuit, temp):
-    """Node voltages of one operating point, reached by source stepping, as nodesets for the others.
-
-    Every later operating point then converges in ten or so Newton steps instead of hundreds."""
-    control = f".option gminsteps=0\n.control\noption temp={temp:g}\nop\nset filetype=ascii\nwrite start.raw all\n.endc\n"
-    deck = spicerun.write_deck("model_start", circuit + control)
-    run(deck)
-    lines = (deck.parent / "start.raw").read_text().split("\n")
+def nodesets(raw):
+    """Every node voltage of an operating point written by ngspice, as nodesets."""
+    lines = Path(raw).read_text().split("\n")
     count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
     start = lines.index("Variables:") + 1
     names = [lines[start + index].split("\t")[2] for index in range(count)]
@@ -190,15 +187,26 @@ def starting_point(circuit, temp):
 
 
 def amplifiers(temps):
-    """Op-amp gain, GBW, offset in step with REF and swing, follower gain and OTA gain, at each temperature."""
+    """Op-amp gain, GBW and offset in step with REF, follower gain and OTA gain, at each temperature.
+
+    The integrator's operating point converges by source stepping alone, and only from the cold end
+    at every corner. Each temperature therefore starts from the nodesets of the one before, from the
+    coldest up, which takes about ten Newton iterations; a whole set of nodesets is needed, and each
+    temperature is a run of its own because nodesets are read with the netlist."""
     circuit = amplifier_circuit()
-    # the op-amp converges most readily when cold, at every corner
-    nodesets = starting_point(circuit, min(temps))
-    blocks = temperature_blocks(temps, AMPLIFIER_BLOCK)
-    deck = spicerun.write_deck("model_amplifiers", f"{circuit}\n{nodesets}\n.option gminsteps=0\n.control\n{blocks}\n.endc\n")
-    values, failed = run(deck)
+    control = f".option gminsteps=0\n.control\noption temp={temps[0]:g}\nop\nset filetype=ascii\nwrite point.raw all\n.endc\n"
+    deck = spicerun.write_deck("model_start", circuit + control)
+    run(deck)
+    guess = nodesets(deck.parent / "point.raw")
+
     result = []
-    for index in range(len(temps)):
+    for index, temp in enumerate(temps):
+        block = AMPLIFIER_BLOCK.format(index=index)
+        deck = spicerun.write_deck(f"model_amplifiers_{index}", f"{circuit}\n{guess}\n.option gminsteps=0\n.control\n"
+                                   f"option temp={temp:g}\n{block}\n.endc\n")
+        values, failed = run(deck)
+        guess = nodesets(deck.parent / "point.raw")
+
         def get(name):
             return need(values, failed, f"{name}_t{index}", deck)
 

@@ -5,7 +5,7 @@ The model's op-amp parameters come from the integrator of opamp_loop, at every t
 
 Three changes fixed it:
 
-- A first session reaches one operating point by source stepping at the coldest temperature of the range and writes every node voltage. The second session holds them as nodesets, and each operating point then converges in about ten Newton iterations (0.15 s), or by source stepping from the nodesets at the far end of the range (1.2 s). Nodesets that left out the nodes near either rail did not converge, even in the same REF state. The coldest point is the one that converges from nothing at every corner: at ff_hot's process and supply, the operating points at 42.5 and 125 C fell back to transient ones (0.83 and -0.57 mV between the inputs) and the one at -40 C converged. A dc sweep of the temperature does not carry one point's solution to the next, and every point of it fell back at ff_hot.
+- A first run reaches one operating point by source stepping at the coldest temperature of the range and writes every node voltage. The run at each temperature holds the previous one's node voltages as nodesets, from the coldest up through the middle to the hottest, and then converges in about ten Newton iterations. The coldest point is the one that converges from nothing at every corner: at ff_hot's process and supply, the operating points at 42.5 and 125 C fell back to transient ones (0.83 and -0.57 mV between the inputs) and the one at -40 C converged. Nodesets that left out the nodes near either rail did not converge, even in the same REF state and temperature. One set of nodesets for the whole range did not hold either: at tt, with the -40 C point's nodesets, the run fell back at 59 C and settled 17 mV off balance at the Miller nodes at 92 C. A dc sweep of the temperature does not carry one point's solution to the next, and every point of it fell back at ff_hot.
 - The offset in step with REF is taken from the REF-high point alone: the second stage's input offset is the Miller nodes' difference plus the output difference over A2, and it reaches the op-amp inputs divided by A1. On one mismatch sample (seed 7, tt, 27 C, drawn cells from their extraction and the rest from schematics) the two-state difference gave -1.20 uV and the Miller-node figure -1.11 uV.
 - Every characterisation deck fails when an operating point falls back to a transient one, because its latches and keepers can settle anywhere.
 
