@@ -25,6 +25,8 @@ QUANTIZATION_SPAN_K = 0.2
 # REF rises 5 (bit 1) and 3 (bit 0) CLK periods after DRV
 REFERENCE_LAG_S = (625e-9, 375e-9)
 STATES = ("ref1", "ref0")
+START_NODESET = ".nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5\n"
+COLD_START_C = -40.0
 # the transfer from itest to the charge on C_int at the drive frequency, against 2/(w C_int): far
 # from 1, the integrator has lost its virtual ground
 TRANSFER_RANGE = (0.7, 1.3)
@@ -108,32 +110,51 @@ xint2 vdd 0 bp bn p1 p2 rst2 vcm iota lp ln sirta_int2
 """
 
 
-def front_end_deck(circuit):
-    """Densities at the odd harmonics of the drive with REF held high, then low, and with REF high,
-    the second stage's noise at low frequency referred to the op-amp input."""
+def front_end_deck(circuit, name, states, nodesets=START_NODESET):
+    """Densities at the odd harmonics of the drive with REF held in each of states, and with REF
+    high, the second stage's noise at low frequency referred to the op-amp input."""
     harmonics = f"lin {(HARMONICS + 1) // 2} {DRIVE_HZ:g} {HARMONICS * DRIVE_HZ:g}"
     low = f"dec 1 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
-    body = f"""{circuit}
-.nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5
-.control
-set filetype=ascii
-noise v(charge) itest {harmonics} 1
-setplot previous
-write noise_ref1.raw
-alter @itest[acmag]=0
-alter @vinjp[acmag]=1
-noise v(op,on) vinjp {low} 1
-setplot previous
-write noise_low.raw
-alter vref dc=0
+    control = []
+    for state in states:
+        control.append(f"""alter vref dc={os.environ["SIGNOFF_VDD"] if state == "ref1" else 0}
 alter @vinjp[acmag]=0
 alter @itest[acmag]=1
 noise v(charge) itest {harmonics} 1
 setplot previous
-write noise_ref0.raw
-.endc
-"""
-    return spicerun.write_deck("noise_front", body)
+write noise_{state}.raw
+""")
+        if state == "ref1":
+            control.append(f"""alter @itest[acmag]=0
+alter @vinjp[acmag]=1
+noise v(op,on) vinjp {low} 1
+setplot previous
+write noise_low.raw
+""")
+    body = f"{circuit}\n{nodesets}\n.control\nset filetype=ascii\n{''.join(control)}.endc\n"
+    return spicerun.write_deck(name, body)
+
+
+def chained_nodesets(circuit, state, temp):
+    """Nodesets for one REF state at temp, from an operating point found at -40 C and carried
+    through the middle of the range, each step starting from the one before."""
+    nodesets = START_NODESET
+    for step, point in enumerate(sorted({COLD_START_C, (COLD_START_C + temp) / 2, temp})):
+        level = os.environ["SIGNOFF_VDD"] if state == "ref1" else 0
+        control = (f".control\noption temp={point:g}\nalter vref dc={level}\nop\nset filetype=ascii\n"
+                   f"write chain_{state}_{step}.raw all\n.endc\n")
+        deck = spicerun.write_deck(f"noise_chain_{state}_{step}", circuit + nodesets + control)
+        spicerun.run(deck, DECK_MINUTES)
+        if transient_start(deck):
+            raise spicerun.SimulationError(f"{deck.name}: an operating point fell back to a transient run")
+        names, rows = read_raw(deck.parent / f"chain_{state}_{step}.raw")
+        nodesets = "\n".join(f".nodeset {name}={value:.9g}" for name, value in zip(names, rows[0])
+                              if name.startswith("v(") and "#" not in name) + "\n"
+    return nodesets
+
+
+def transient_start(deck):
+    return "Transient op started" in deck.with_suffix(".log").read_text(errors="replace")
 
 
 def read_raw(path):
@@ -225,11 +246,20 @@ def group(name):
 
 def front_end_noise(cint_f):
     """The model's noise parameters from the front end's .noise at the corner."""
-    deck = front_end_deck(front_end_circuit(drift.leaf_includes()))
+    circuit = front_end_circuit(drift.leaf_includes())
+    deck = front_end_deck(circuit, "noise_front", STATES)
     spicerun.run(deck, DECK_MINUTES)
-    # a transient operating point can leave the integrator latched
-    if "Transient op started" in deck.with_suffix(".log").read_text(errors="replace"):
-        raise spicerun.SimulationError(f"{deck.name}: an operating point fell back to a transient run")
+
+    # a transient operating point can leave the integrator latched; where gmin and source stepping
+    # fail, each REF state starts again from -40 C
+    if transient_start(deck):
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        print("operating_point_chained = 1")
+        for state in STATES:
+            deck = front_end_deck(circuit, f"noise_{state}", [state], chained_nodesets(circuit, state, temp))
+            spicerun.run(deck, DECK_MINUTES)
+            if transient_start(deck):
+                raise spicerun.SimulationError(f"{deck.name}: an operating point fell back to a transient run")
     folder = spicerun.folder()
 
     # white current at the virtual ground, REF in each state
