@@ -77,12 +77,17 @@ def nominal_x(temp):
 
 
 def nominal_temperature(x):
-    """The temperature at which the nominal bridge has this x: the mapping without trim."""
+    """The temperature at which the nominal bridge has this x: the mapping without trim.
+
+    An x below the nominal quadratic's least value (0.765 of its value at 27 C, which a bridge at
+    the low RC corner reaches) has no such temperature, and is mapped with TC1 alone.
+    """
     ratio = np.asarray(x, dtype=float) / X_NOMINAL
+    if not np.all(np.isfinite(ratio)):
+        raise TrimError("an x is not a finite number")
     root = TC1 ** 2 - 4 * TC2 * (1 - ratio)
-    if np.any(root < 0):
-        raise TrimError("an x lies below the nominal bridge's least value")
-    return T0 + (-TC1 + np.sqrt(root)) / (2 * TC2)
+    quadratic = T0 + (-TC1 + np.sqrt(np.maximum(root, 0))) / (2 * TC2)
+    return np.where(root > 0, quadratic, T0 + (ratio - 1) / TC1)
 
 
 def correction(linear_temp, coefficients):

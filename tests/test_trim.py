@@ -32,6 +32,9 @@ def test_nominal_mapping_round_trip():
     temps = np.array([-40.0, 27.0, 85.0, 125.0])
     assert trim.nominal_temperature(trim.nominal_x(temps)) == pytest.approx(temps, abs=1e-9)
     assert trim.nominal_x(27) == pytest.approx(2 * math.pi * 500e3 * 64e3 * 5e-12)
+    # below the quadratic's least value, TC1 alone
+    low = 0.7 * trim.X_NOMINAL
+    assert trim.nominal_temperature(low) == pytest.approx(27 - 0.3 / trim.TC1)
 
 
 def test_two_point_trim_of_a_linear_bridge_is_exact():
