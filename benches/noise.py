@@ -26,6 +26,9 @@ QUANTIZATION_SPAN_K = 0.2
 REFERENCE_LAG_S = (625e-9, 375e-9)
 STATES = ("ref1", "ref0")
 START_NODESET = ".nodeset v(bp)=0.75 v(bn)=0.75 v(xint1.cmc)=0.64 v(op)=0.5 v(on)=0.5 v(ypi)=0.5 v(yni)=0.5\n"
+# direct Newton never converges here, so it gives up early and a short gmin ramp hands over to
+# source stepping: 1.5 s an operating point in place of 4 to 6 s
+STEPPING = ".option itl1=10 gminsteps=5\n"
 COLD_START_C = -40.0
 # the transfer from itest to the charge on C_int at the drive frequency, against 2/(w C_int): far
 # from 1, the integrator has lost its virtual ground
@@ -131,19 +134,19 @@ noise v(op,on) vinjp {low} 1
 setplot previous
 write noise_low.raw
 """)
-    body = f"{circuit}\n{nodesets}\n.control\nset filetype=ascii\n{''.join(control)}.endc\n"
+    body = f"{circuit}\n{nodesets}\n{STEPPING}.control\nset filetype=ascii\n{''.join(control)}.endc\n"
     return spicerun.write_deck(name, body)
 
 
 def chained_nodesets(circuit, state, temp):
-    """Nodesets for one REF state at temp, from an operating point found at -40 C and carried
-    through the middle of the range, each step starting from the one before."""
+    """Nodesets for one REF state at temp: the operating point found at -40 C and carried to the
+    middle of the range, each step starting from the one before, from which the deck at temp starts."""
     nodesets = START_NODESET
-    for step, point in enumerate(sorted({COLD_START_C, (COLD_START_C + temp) / 2, temp})):
+    for step, point in enumerate(sorted({COLD_START_C, (COLD_START_C + temp) / 2})):
         level = os.environ["SIGNOFF_VDD"] if state == "ref1" else 0
         control = (f".control\noption temp={point:g}\nalter vref dc={level}\nop\nset filetype=ascii\n"
                    f"write chain_{state}_{step}.raw all\n.endc\n")
-        deck = spicerun.write_deck(f"noise_chain_{state}_{step}", circuit + nodesets + control)
+        deck = spicerun.write_deck(f"noise_chain_{state}_{step}", circuit + nodesets + STEPPING + control)
         spicerun.run(deck, DECK_MINUTES)
         if transient_start(deck):
             raise spicerun.SimulationError(f"{deck.name}: an operating point fell back to a transient run")
