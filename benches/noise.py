@@ -34,6 +34,8 @@ COLD_START_C = -40.0
 # from 1, the integrator has lost its virtual ground
 TRANSFER_RANGE = (0.7, 1.3)
 ESTIMATE = "(estimate from .noise with REF held, model conversions)"
+# the demodulator folds every odd harmonic; the sum stops at 31.5 MHz, near the op-amp's unity-gain
+# frequency, above which its loop no longer holds the virtual ground
 HARMONICS = 63
 LOW_FREQUENCIES = (10, 100, 1e3, 10e3)
 DECK_MINUTES = 4
