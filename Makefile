@@ -126,8 +126,9 @@ mismatch: gds
 	signoff sim benches/mismatch.toml frontend --corner tt,ss_cold,ff_hot -j 3 --out build/mismatch | tee build/mismatch.log
 
 # datasheet plots; needs matplotlib
-plots: gds
+plots: gds model
 	$(PYTHON) doc/plots/bridge_phase.py
+	$(PYTHON) doc/plots/trim_sweeps.py
 	$(PYTHON) doc/plots/bridge_layout.py
 	$(PYTHON) doc/plots/block_layout.py drive
 	$(PYTHON) doc/plots/block_layout.py opamp

@@ -32,13 +32,14 @@ def sweep():
 def measure():
     temps = np.array(SWEEP, dtype=float)
     readings = sweep()
-    np.savetxt(spicerun.folder() / SWEEP_FILE, np.column_stack([temps, readings]), fmt="%.10g",
-               header=f"temp_c mean at {os.environ['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
 
     raw = trim.nominal_temperature(trim.x_from_mean(readings))
     fit = trim.TwoPoint.from_means(readings[SWEEP.index(trim.TRIM_LOW_C)], readings[SWEEP.index(trim.TRIM_HIGH_C)],
                                    COEFFICIENTS)
     trimmed = fit.temperature(readings)
+    np.savetxt(spicerun.folder() / SWEEP_FILE, np.column_stack([temps, readings, raw, trimmed]), fmt="%.10g",
+               header=f"temp_c mean raw_c trimmed_c at {os.environ['SIGNOFF_CORNER']}, "
+                      f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
 
     for temp, mean, estimate in zip(SWEEP, readings, trimmed):
         label = f"m{-temp}" if temp < 0 else f"p{temp}"
