@@ -12,8 +12,7 @@ Change                                  ss_cold, 125 C        Why it is not kept
 ======================================  ====================  =============================================
 op-amp bias current x 1.5 (sirta_bias)  1.995 +- 0.100 mK     phase margin 19.9 deg at ss_cold, 125 C
 demodulator switches 4 to 2 um          1.957 +- 0.098 mK     the folded noise did not fall (377.45 fA/rtHz)
-harmonics weighted by the current       3.98 +- 0.20 mK       misses at five of the six points
-that reaches C_int, to the 255th
+harmonic sum weighted by the transfer   3.98 +- 0.20 mK       misses at five of the six points
 ======================================  ====================  =============================================
 
 A larger bias lowers the op-amp's noise as expected (50.6 to 42.1 fA/rtHz at 500 kHz), but the loop cannot take the higher GBW. At 1.5 times the current GBW is 47.5 MHz at ss_cold and the phase margin falls from 56.2 to 19.9 deg at 125 C, and a smaller bias is ruled out by the 25.7 MHz GBW at ss_cold, -40 C. The schematic blocks hang only about 50 fF a side on the virtual ground, worth about 1 fA/rtHz, so the second change left the density where it was, and its lower figure comes from the seeded conversions and the quantization term, which shift with any change to the chopper's model parameters. Both passes lie within the figure's own uncertainty.
