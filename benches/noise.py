@@ -34,9 +34,10 @@ COLD_START_C = -40.0
 # from 1, the integrator has lost its virtual ground
 TRANSFER_RANGE = (0.7, 1.3)
 ESTIMATE = "(estimate from .noise with REF held, model conversions)"
-# the demodulator folds every odd harmonic; the sum stops at 31.5 MHz, near the op-amp's unity-gain
-# frequency, above which its loop no longer holds the virtual ground
-HARMONICS = 63
+# the demodulator folds every odd harmonic, each weighted by the share of its current that reaches
+# C_int; that share peaks near the loop's crossover (about 35 MHz at ss_cold, 125 C) and falls above
+# it, so the sum runs well past the peak
+HARMONICS = 255
 LOW_FREQUENCIES = (10, 100, 1e3, 10e3)
 DECK_MINUTES = 4
 # the op-amp's nets after its output chopper; a device on one of them, or on a resistor string
@@ -271,12 +272,16 @@ def front_end_noise(cint_f):
     powers = []
     for state in STATES:
         frequency, total, devices, transfer = contributions(folder / f"noise_{state}.raw")
-        share = transfer[0] * 2 * math.pi * frequency[0] * cint_f / 2
+        shares_to_cint = transfer * 2 * math.pi * frequency * cint_f / 2
+        share = shares_to_cint[0]
         print(f"transfer_{state} = {share:.4f}")
+        print(f"transfer_peak_{state} = {np.max(shares_to_cint):.3f}")
+        print(f"transfer_peak_{state}_mhz = {frequency[np.argmax(shares_to_cint)] / 1e6:.1f}")
         if not TRANSFER_RANGE[0] < share < TRANSFER_RANGE[1]:
             raise spicerun.SimulationError(f"{deck.name}: with REF {state[-1]} the charge on C_int takes {share:.3f} "
                                            f"of the test current, so the integrator has lost its virtual ground")
-        powers.append(total ** 2)
+        # the current that reaches C_int, which the demodulator folds
+        powers.append((total * shares_to_cint) ** 2)
         shares = {}
         for name, density in devices.items():
             shares[group(name)] = shares.get(group(name), 0.0) + density[0] ** 2
@@ -287,7 +292,7 @@ def front_end_noise(cint_f):
         for label in sorted(shares):
             print(f"in_{label}_{state}_fa_rthz = {math.sqrt(shares[label]) * 1e15:.2f}")
     density = np.sqrt(np.mean(powers, axis=0))
-    for order in (1, 3, 9, 31, 63):
+    for order in (1, 3, 9, 31, 63, 127, 255):
         print(f"in_h{order}_fa_rthz = {density[(order - 1) // 2] * 1e15:.2f}")
     folded = resolution.folded_density(frequency, density, DRIVE_HZ)
     print(f"in_folded_fa_rthz = {folded * 1e15:.2f}")

@@ -16,12 +16,14 @@ def harmonic_weight(order):
     return 8 / (order ** 2 * math.pi ** 2)
 
 
-def folded_density(frequencies, densities, drive_hz):
+def folded_density(frequencies, densities, drive_hz, transfers=None):
     """One-sided baseband density (per sqrt(Hz)) of a square-wave demodulated noise, from its densities
     at the odd harmonics of the drive.
 
     The frequencies must be exactly the odd harmonics 1, 3, 5 ... N. A white density comes back
     unchanged; above N nothing is added, since the weights of the harmonics that remain are left out.
+    transfers, where given, is at each harmonic the share of a current at the virtual ground that
+    reaches C_int, and scales that harmonic's density.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     densities = np.asarray(densities, dtype=float)
@@ -29,6 +31,11 @@ def folded_density(frequencies, densities, drive_hz):
         raise NoiseError("frequencies and densities must be two lists of one length")
     if not (np.all(np.isfinite(densities)) and np.all(densities >= 0)):
         raise NoiseError("a noise density is negative or not a finite number")
+    if transfers is not None:
+        transfers = np.abs(np.asarray(transfers, dtype=float))
+        if transfers.shape != densities.shape or not np.all(np.isfinite(transfers)):
+            raise NoiseError("every harmonic needs one finite transfer")
+        densities = densities * transfers
     orders = frequencies / drive_hz
     expected = np.arange(1, 2 * len(frequencies), 2)
     if not np.allclose(orders, expected, rtol=0, atol=1e-6):

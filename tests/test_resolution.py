@@ -26,6 +26,24 @@ def test_fundamental_alone_takes_eight_over_pi_squared():
         pytest.approx(8 / (9 * math.pi ** 2))
 
 
+def test_single_pole_transfer_folds_to_its_closed_form():
+    # sum over odd n of 8/(pi^2 n^2) / (1 + (a n)^2) = 1 - (2a/pi) tanh(pi/(2a))
+    pole = 0.1
+    orders = np.arange(1, 4001, 2)
+    transfers = 1 / np.sqrt(1 + (pole * orders) ** 2)
+    folded = resolution.folded_density(orders * DRIVE, np.ones(len(orders)), DRIVE, transfers)
+    assert folded ** 2 == pytest.approx(1 - 2 * pole / math.pi * math.tanh(math.pi / (2 * pole)), rel=1e-6)
+
+
+def test_transfer_scales_each_harmonic():
+    orders = np.arange(1, 10, 2)
+    transfers = np.array([1.0, 0.0, 2.0, 0.0, 0.0])
+    folded = resolution.folded_density(orders * DRIVE, np.ones(5), DRIVE, transfers)
+    assert folded ** 2 == pytest.approx(8 / math.pi ** 2 * (1 + 4 / 25))
+    with pytest.raises(resolution.NoiseError, match="transfer"):
+        resolution.folded_density(orders * DRIVE, np.ones(5), DRIVE, transfers[:4])
+
+
 def test_wrong_frequencies_fail():
     with pytest.raises(resolution.NoiseError, match="odd harmonics"):
         resolution.folded_density(DRIVE * np.arange(1, 6), np.ones(5), DRIVE)
