@@ -129,6 +129,7 @@ mismatch: gds
 plots: gds model
 	$(PYTHON) doc/plots/bridge_phase.py
 	$(PYTHON) doc/plots/trim_sweeps.py
+	$(PYTHON) doc/plots/resolution.py
 	$(PYTHON) doc/plots/bridge_layout.py
 	$(PYTHON) doc/plots/block_layout.py drive
 	$(PYTHON) doc/plots/block_layout.py opamp

@@ -40,6 +40,7 @@ ESTIMATE = "(estimate from .noise with REF held, model conversions)"
 HARMONICS = 255
 LOW_FREQUENCIES = (10, 100, 1e3, 10e3)
 DECK_MINUTES = 4
+READINGS_FILE = "readings.csv"
 # the op-amp's nets after its output chopper; a device on one of them, or on a resistor string
 # that ends on one, stands outside the chopper
 SECOND_STAGE_NETS = {"xa", "xb", "ga", "gb", "outp", "outn", "pb", "cmc", "ckb", "ckd"}
@@ -344,6 +345,9 @@ def measure():
     readings = [decimate.reading(stream) for stream in model.convert_many(noisy, CYCLES, SEEDS)]
     rms, uncertainty = resolution.rms_with_uncertainty(readings)
     slope = abs(fit.slope(float(np.mean(readings))))
+    np.savetxt(spicerun.folder() / READINGS_FILE, (np.array(readings) - np.mean(readings)) * slope * 1e3, fmt="%.6f",
+               header=f"reading less the mean, mK, {len(readings)} conversions at {os.environ['SIGNOFF_CORNER']}, "
+                      f"{temp:g} C, estimate from .noise")
     print(f"slope_k = {slope:.2f}")
     print(f"res_mk = {rms * slope * 1e3:.4f} {ESTIMATE}")
     print(f"res_mk_uncertainty = {uncertainty * slope * 1e3:.4f} {ESTIMATE}")

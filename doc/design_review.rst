@@ -59,7 +59,8 @@ Findings of the first review
      - medium
      - Every logic output passes sirta_retime.
      - conv prints p1_gap_ns, the least time from a REF fall to the next P1 fall over the whole
-       run at transistor level, held to 120 ns by the project's row p1_after_ref.
+       run at transistor level, held to 120 ns by the project's row p1_after_ref; ctrl_tb checks
+       the timing table at the pins in Icarus.
    * - R7
      - A CMFB closed inside the op-amp can't be broken for measurement, and loads the output.
      - medium
@@ -78,7 +79,9 @@ Findings of the first review
      - high
      - At least 200 conversions with the uncertainty printed, beside a deterministic
        estimate.
-     - Not built yet: the noise bench and the model (signoff/pending).
+     - noise at every corner, -40 and 125 C: res_mk over 200 seeded model conversions with
+       res_mk_uncertainty, beside res_det_mk. The row misses at five of six points (signoff/pending,
+       three attempts in signoff/attempts).
    * - R10
      - The op-amp current with its real load exceeds its share of the power.
      - medium
@@ -96,8 +99,10 @@ Findings of the first review
    * - R12
      - CI took 44 to 74 minutes.
      - medium
-     - Long sweeps are make targets. R17 replaced the parallel temperatures of mod.
-     - .ci/run prints the CI wall time and CPU time.
+     - Long sweeps are make targets. R17 replaced the parallel temperatures of mod. The trim
+       bench characterises the blocks at six temperatures in one ngspice session and interpolates,
+       and the model runs a 10 ms conversion in Verilator in about 0.03 CPU-second.
+     - .ci/run prints the CI wall time and CPU time; trim runs take about 20 CPU-seconds each.
 
 Cases of the second reading
 ---------------------------
@@ -135,8 +140,8 @@ Cases of the second reading
      - medium
      - The REF windows (3 to 11 and 5 to 13) and the sampling phases stay fixed, and the
        reference setting moves DRV and its edges by whole CLK periods instead.
-     - make rtl-timing checks DRV, REF, P1, P2 and CMPCK at the pins for all 16 settings. The
-       model is not built yet, so the neighbouring pairs are not run through it.
+     - make rtl-timing checks DRV, REF, P1, P2 and CMPCK at the pins for all 16 settings, and
+       ctrl_tb holds each setting for 130 drive cycles with the model in both chop states.
    * - S4
      - One retime flop per signal can't make P1 from 0.5 to 14 or CMPCK from 15.5 to 16. The
        case held for the plan.
@@ -185,7 +190,8 @@ Findings on the first transistor-level cut
      - high
      - The input pair returned to weak inversion with low-gm degenerated loads.
      - opamp_design prints the input noise at 500 kHz and 1.5 MHz at every corner. The noise
-       bench and the resolution row are not built yet (signoff/pending).
+       bench folds the op-amp's noise over the odd harmonics through the closed loop, where it
+       exceeds the bridge's own, so the resolution row misses (signoff/pending).
    * - R17
      - CI failed on a loaded machine: conv and mod timed out.
      - high
@@ -200,8 +206,9 @@ Findings on the first transistor-level cut
        reach the bridge divided by A1 only.
      - high
      - A telescopic first stage with gain-only common-mode sensing.
-     - opamp_design prints A1 at every corner. The second stage's noise over A1 in the model is
-       part of the noise bench, not built yet (signoff/pending).
+     - opamp_design prints A1 at every corner. The noise bench refers the second stage's noise
+       to the Miller node, divides it by A1 and applies it in step with REF in the model
+       (res_det_vm_mk, 0.04 to 0.08 mK).
    * - R19
      - After the change DRV carried more retime load than REF.
      - high
