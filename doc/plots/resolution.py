@@ -17,8 +17,9 @@ POINTS = [(corner, temp) for corner in ("tt", "ss_cold", "ff_hot") for temp in (
 
 
 def readings():
+    # signoff sim exits non-zero when a row misses, so each point's own readings decide
     subprocess.run(["signoff", "sim", "signoff/sirta.toml", "noise", "-j", "3", "--out", str(OUT)], cwd=ROOT,
-                   check=True, stdout=subprocess.DEVNULL)
+                   stdout=subprocess.DEVNULL)
     found = {}
     for corner, temp in POINTS:
         paths = list((OUT / "spec" / "noise").glob(f"{corner}_temp_{temp}*/readings.csv"))
