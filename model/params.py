@@ -1,6 +1,5 @@
 """Block simulations that give the real-number model its parameters, at the corner that signoff gives."""
 
-import math
 import os
 import re
 import sys
@@ -17,7 +16,7 @@ HARMONICS = list(range(1, 32, 2))
 DECK_MINUTES = 5
 # the op-amp's open-loop input, enough to hold either output at its limit
 SWING_INPUT = 0.025
-# the comparator's input ramp, one decision every 200 ns
+# the comparator's input ramp, one decision every 100 ns
 COMPARE_RAMP = 0.032
 COMPARE_DECISIONS = 32
 COMPARE_PERIOD = 100e-9
