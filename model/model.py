@@ -193,7 +193,7 @@ def build_icarus(program, chop_cycles):
 
 
 def build_verilator(folder, chop_cycles):
-    command = ["verilator", "--cc", "--exe", "--build", "-j", "1", "-O3", "--Mdir", str(folder),
+    command = ["verilator", "--cc", "--exe", "--build", "-j", "1", "-O3", "--unroll-count", "1", "--Mdir", str(folder),
                "-o", "Vsirta_system", "--top-module", "sirta_system", f"-GCHOP_CYCLES={chop_cycles}",
                "-CFLAGS", "-O2", *map(str, SOURCES), str(VERILATOR_MAIN)]
     subprocess.run(command, check=True, capture_output=True, timeout=1200)
