@@ -66,7 +66,7 @@ The parameter file has one name and value a line, and ``#`` starts a comment. A 
      - V/sqrt(Hz), Hz
      - voltage at the op-amp input in step with REF, white with a 1/f corner, drawn once a drive cycle; 0 is off
 
-The bridge, the op-amp, OTA and followers are simulated at every temperature asked for. The delays, output limits and comparator offset are simulated once, in the middle of the range. model.parameters() interpolates through the nearest four characterised temperatures and turns the noise sources off.
+model.characterise() simulates the bridge at every temperature asked for, and the op-amp, OTA and followers at the two ends and the middle of the range, one after another from the cold end, because each operating point starts from the one before. The delays, output limits and comparator offset are simulated once, in the middle of the range. Between those temperatures the values are interpolated linearly, and model.parameters() interpolates the table through the nearest four characterised temperatures and turns the noise sources off.
 
 Use
 ---
