@@ -157,6 +157,11 @@ print a1_t{{index}} a2_t{{index}} follower_t{{index}} ota_t{{index}}
 """
 
 
+# source stepping alone finds the integrator's point from the cold end at most corners; some mismatch
+# samples need a short gmin ramp handed over to source stepping, or a start in the middle of the range
+START_STEPPING = (".option gminsteps=0\n", ".option itl1=10 gminsteps=5\n")
+
+
 def run(deck):
     """Runs a deck, and refuses an operating point that fell back to a transient one, whose
     latches and keepers can settle anywhere."""
@@ -166,12 +171,16 @@ def run(deck):
     return values, failed
 
 
-def amplifier_circuit():
+def integrator_circuit():
     """opamp_loop's circuit without its own leaf includes, which the configuration supplies."""
     body = spicerun.deck_body(ROOT / "benches" / "opamp_loop.sp").split(".control")[0]
     lines = [line for line in body.split("\n")
              if not (line.lower().startswith(".include") and "sirta_int2" not in line)]
-    return "\n".join(lines) + OTA_CIRCUIT
+    return "\n".join(lines)
+
+
+def amplifier_circuit():
+    return integrator_circuit() + OTA_CIRCUIT
 
 
 def nodesets(raw):
@@ -185,6 +194,21 @@ def nodesets(raw):
                      if name.startswith("v(") and "#" not in name)
 
 
+def starting_point(circuit, name, temps):
+    """Nodesets of one independent part of the amplifier deck. The integrator and the OTA each find
+    their point alone, while source stepping of both at once fails on some mismatch samples."""
+    starts = [(start, stepping) for start in (temps[0], temps[len(temps) // 2]) for stepping in START_STEPPING]
+    for attempt, (start, stepping) in enumerate(starts):
+        control = f".control\noption temp={start:g}\nop\nset filetype=ascii\nwrite point.raw all\n.endc\n"
+        deck = spicerun.write_deck(f"model_start_{name}_{attempt}", circuit + stepping + control)
+        try:
+            run(deck)
+            return nodesets(deck.parent / "point.raw")
+        except CharacterisationError:
+            if attempt == len(starts) - 1:
+                raise
+
+
 def amplifiers(temps):
     """Op-amp gain, GBW and offset in step with REF, follower gain and OTA gain, at each temperature.
 
@@ -193,10 +217,8 @@ def amplifiers(temps):
     coldest up, which takes about ten Newton iterations; a whole set of nodesets is needed, and each
     temperature is a run of its own because nodesets are read with the netlist."""
     circuit = amplifier_circuit()
-    control = f".option gminsteps=0\n.control\noption temp={temps[0]:g}\nop\nset filetype=ascii\nwrite point.raw all\n.endc\n"
-    deck = spicerun.write_deck("model_start", circuit + control)
-    run(deck)
-    guess = nodesets(deck.parent / "point.raw")
+    guess = "\n".join(starting_point(part, name, temps) for name, part in
+                      (("integrator", integrator_circuit()), ("ota", OTA_CIRCUIT)))
 
     result = []
     for index, temp in enumerate(temps):
