@@ -11,7 +11,7 @@ loop_check (benches/design.toml) takes opamp_loop's circuit as it stands, with i
 .. math::
 
    T_v = -\frac{v_{YP} - v_{YN}}{v_{INP} - v_{INN}}, \qquad
-   T_i = \frac{i_{inj} - i_{INP \to YP}}{i_{INP \to YP}}, \qquad
+   T_i = \frac{i_{inj} - i_{YP \to INP}}{i_{YP \to INP}}, \qquad
    T = \frac{T_v T_i - 1}{T_v + T_i + 2}
 
 following Middlebrook's double injection ("Measurement of loop gain in feedback systems", 1975). T does not depend on the impedances on either side of the break. T_v alone is opamp_loop's reading, and it is exact only where the impedance looking into the op-amp inputs is far above the impedance on the YP side.
