@@ -6,11 +6,12 @@ an 8 MHz clock, and the phase of its output current follows the resistors' tempe
 second-order phase-domain delta-sigma modulator balances that phase between two references 45° apart
 and gives a bitstream whose mean rises with temperature. It runs from 1.6 to 2.0 V over -40 to 125 °C.
 
-This release holds the whole modulator at transistor level, its control logic in SystemVerilog,
-and the benches that judge it. The bridge, the drive and the first integrator's op-amp are drawn
-(layout/core.py), clean in DRC and LVS, and every bench simulates their extracted netlists. The
-model, decimator, trim, noise bench, system chopping and the logic's flow are not built yet (see
-[signoff/pending](signoff/pending)).
+This release holds the whole modulator at transistor level, its control logic in SystemVerilog with
+system chopping, a real-number model of the modulator with parameters from block simulations, the
+sinc2 decimator and two-point trim in Python, and the benches that judge them. The bridge, the drive
+and the first integrator's op-amp are drawn (layout/core.py), clean in DRC and LVS, and every bench
+simulates their extracted netlists. The op-amp's differential loop and the resolution miss their
+limits, and every open item is listed in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -81,7 +82,9 @@ Other targets: `make rtl` (logic only), `make rtl-timing` (every reference setti
 timing table), `make gds` (GDS of the drawn blocks in build/gds and their extracted netlists in
 build/extraction), `make design` (the design benches of the blocks at tt), `make crossed` (each
 block's shortest bench at the crossed corners, outside CI), `make plots` (the datasheet's plots,
-with matplotlib), `make ctrl-tb` (the logic around the model in Icarus), `make flow` (the logic
+with matplotlib), `make model` (the model in Icarus and Verilator), `make trim-fit` (refits the
+trim's fixed polynomial from a nominal trim sweep at tt), `make mismatch` (the front-end phase over
+eight mismatch samples at every corner, outside CI), `make ctrl-tb` (the logic around the model in Icarus), `make flow` (the logic
 through OpenROAD's stock flow on sky130hd, under build/flow) and `make chop-afe` (the whole
 modulator across drive inversions every 24 cycles, outside CI).
 
@@ -89,8 +92,9 @@ modulator across drive inversions every 24 cycles, outside CI).
 
 The project needs, on PATH: `signoff` (the sign-off command, which judges every row of the
 specification and runs DRC, LVS and extraction), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13
-(its libvvp), Magic and netgen, OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 PDK under $PDK_ROOT, GNU make, and Python 3 with NumPy,
-pytest and the klayout module. The last line of a `signoff run` is its verdict, and only
+(its libvvp), Verilator 5 (the model's long runs), Magic and netgen, OpenROAD and Yosys with
+OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), the SKY130 PDK under $PDK_ROOT, GNU
+make, and Python 3 with NumPy, pytest and the klayout module (matplotlib for `make plots`). The last line of a `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in
 signoff/pending, so it is not a sign-off.
 
@@ -100,10 +104,10 @@ signoff/pending, so it is not a sign-off.
 |---|---|
 | cir/ | one subcircuit a file: leaf blocks and the parents sirta_int1, sirta_int2, sirta_afe |
 | layout/ | klayout.db scripts that draw sirta_bridge, sirta_drive and sirta_opamp, and the extraction script |
-| benches/ | ngspice decks, the command benches mod, drift and frontend, design benches (benches/design.toml) and crossed corners (benches/crossed.toml) |
+| benches/ | ngspice decks, the command benches mod, drift, trim, noise, ctrl_tb and flow, design benches (benches/design.toml), the front-end mismatch run (benches/mismatch.toml), the transistor run across an inversion (benches/chop.toml) and crossed corners (benches/crossed.toml) |
 | rtl/ | sirta_ctrl.sv, its d_cosim wrapper, the reset and timing testbenches, and the testbench around the model |
 | flow/ | the OpenROAD configuration, constraints and run script of sirta_ctrl |
-| model/ | phase.py, the phase and edge measurements |
+| model/ | the real-number model (sirta_model.sv, its harness and Verilator main), model.py and params.py (builds, runs and block simulations), decimate.py, trim.py with its polynomial generator, resolution.py, phase.py |
 | signoff/ | one configuration for the whole modulator and one for each drawn block, the locked limits, pending, attempts |
 | tests/ | pytest cases, tests/cases (inputs written here), tests/faults (deliberate test bugs) |
 | doc/ | datasheet, design review, design notes, plots and their scripts |
