@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -113,11 +114,11 @@ def margins(frequency, gain):
     }
 
 
-def cells():
+def cells(drawn=DRAWN):
     """signoff's cells with the drawn ones taken from their extractions, as the sign-off
     configuration takes them; a command bench is only given the schematics."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    for cell in DRAWN:
+    for cell in drawn:
         extracted = spicerun.ROOT / "build" / "extraction" / f"{cell}.spice"
         if not extracted.exists():
             raise spicerun.SimulationError(f"{extracted} is missing (make gds)")
@@ -128,7 +129,7 @@ def cells():
     return path
 
 
-def loop_deck():
+def loop_deck(drawn=DRAWN):
     circuit = spicerun.deck_body(spicerun.ROOT / "benches" / "opamp_loop.sp").split(".control")[0]
     # the deck's own copies of the leaves would stand beside the library's
     circuit = re.sub(r"(?m)^\.include \S+/(cir|build/extraction)/(sirta_\w+)\.spice\n",
@@ -142,12 +143,15 @@ def loop_deck():
     path = spicerun.folder() / "loop_check.sp"
     path.write_text("\n".join([f"loop_check at {os.environ['SIGNOFF_CORNER']}",
                                f".include {os.environ['SIGNOFF_HEADER']}",
-                               f".include {cells()}", circuit + CURRENT_SOURCES + control, ".end", ""]))
+                               f".include {cells(drawn)}", circuit + CURRENT_SOURCES + control, ".end", ""]))
     return path
 
 
 def measure():
-    deck = loop_deck()
+    # --schematic-opamp keeps the op-amp's schematic while the drive and bridge stay extracted,
+    # to compare changes to the op-amp before they are drawn
+    drawn = tuple(cell for cell in DRAWN if cell != "sirta_opamp") if "--schematic-opamp" in sys.argv else DRAWN
+    deck = loop_deck(drawn)
     spicerun.run(deck, minutes=20)
     folder = spicerun.folder()
     worst = {}
