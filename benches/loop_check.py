@@ -16,7 +16,8 @@ LEAVES = ("sirta_bias", "sirta_chopper", "sirta_sfbuf", "sirta_ota", "sirta_opam
 # REF and P1 levels of the four chopper and follower-load states, as in opamp_loop
 STATES = {"hh": ("{vdd}", "{vdd}"), "lh": ("0", "{vdd}"), "ll": ("0", "0"), "hl": ("{vdd}", "0")}
 
-# current injection at the driving side of the break, off until its own run
+# current injection at the driving side of the break, off until its own run; opamp_loop holds the
+# same two sources
 CURRENT_SOURCES = """
 iinjp 0 yp dc 0 ac 0
 iinjn 0 yn dc 0 ac 0
@@ -142,7 +143,7 @@ def loop_deck():
     path = spicerun.folder() / "loop_check.sp"
     path.write_text("\n".join([f"loop_check at {os.environ['SIGNOFF_CORNER']}",
                                f".include {os.environ['SIGNOFF_HEADER']}",
-                               f".include {cells()}", circuit + CURRENT_SOURCES + control, ".end", ""]))
+                               f".include {cells()}", circuit + control, ".end", ""]))
     return path
 
 

@@ -34,6 +34,10 @@ rrst rstsrc rst 200
 vinjp inp yp dc 0 ac 0.5
 vinjn inn yn dc 0 ac -0.5
 
+* current injection at the driving side of the break, live only in its own run
+iinjp 0 yp dc 0 ac 0
+iinjn 0 yn dc 0 ac 0
+
 * op-amp, choppers, integrating capacitors, reset switches, hold, followers
 vopamp vdd vdda 0
 xopamp vdda 0 inp inn op on bp bn cmc vcm iopa ref sirta_opamp
@@ -98,26 +102,45 @@ print cm_error_mv opamp_ua
 
 * REF high, P1 high
 ac dec 40 10k 1g
-let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
+let tv = -(v(yp)-v(yn))/(v(inp)-v(inn))
+let tv_db = db(tv)
+let tv_ph = 180/pi*cph(tv)
 let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
-meas ac fdm_hh when tdm_db=0
-meas ac phdm_hh find tdm_ph at=fdm_hh
+meas ac fsv_hh when tv_db=0
+meas ac phsv_hh find tv_ph at=fsv_hh
 meas ac fol_hh when aol_db=0
+set vrun_hh = $curplot
 alter @vinjp[acmag]=0
 alter @vinjn[acmag]=0
+alter @iinjp[acmag]=0.5
+alter @iinjn[acmag]=-0.5
+ac dec 40 10k 1g
+let ib = i(vinjp)-i(vinjn)
+let ti = -(1+ib)/ib
+let tv = {$vrun_hh}.tv
+let tdm = (tv*ti-1)/(tv+ti+2)
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+meas ac fdm_hh when tdm_db=0
+meas ac phdm_hh find tdm_ph at=fdm_hh
+meas ac fpc_hh when tdm_ph=-180 fall=1
+meas ac gdm_hh find tdm_db at=fpc_hh
+set irun_hh = $curplot
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
 alter @icmc[acmag]=1
 ac dec 40 10k 1g
 let zlive = v(cmc)
+set zrun = $curplot
 alter @csenp[capacitance]=1
 alter @csenn[capacitance]=1
 ac dec 40 10k 1g
-let tcm = v(cmc)/ac2.zlive - 1
+let tcm = v(cmc)/{$zrun}.zlive - 1
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
 meas ac fcm_hh when tcm_db=0
 meas ac phcm_hh find tcm_ph at=fcm_hh
+set cmrun_hh = $curplot
 
 * REF low, P1 high
 alter vref dc=0
@@ -129,26 +152,45 @@ alter @vinjp[acmag]=0.5
 alter @vinjn[acmag]=-0.5
 op
 ac dec 40 10k 1g
-let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
+let tv = -(v(yp)-v(yn))/(v(inp)-v(inn))
+let tv_db = db(tv)
+let tv_ph = 180/pi*cph(tv)
 let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
-meas ac fdm_lh when tdm_db=0
-meas ac phdm_lh find tdm_ph at=fdm_lh
+meas ac fsv_lh when tv_db=0
+meas ac phsv_lh find tv_ph at=fsv_lh
 meas ac fol_lh when aol_db=0
+set vrun_lh = $curplot
 alter @vinjp[acmag]=0
 alter @vinjn[acmag]=0
+alter @iinjp[acmag]=0.5
+alter @iinjn[acmag]=-0.5
+ac dec 40 10k 1g
+let ib = i(vinjp)-i(vinjn)
+let ti = -(1+ib)/ib
+let tv = {$vrun_lh}.tv
+let tdm = (tv*ti-1)/(tv+ti+2)
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+meas ac fdm_lh when tdm_db=0
+meas ac phdm_lh find tdm_ph at=fdm_lh
+meas ac fpc_lh when tdm_ph=-180 fall=1
+meas ac gdm_lh find tdm_db at=fpc_lh
+set irun_lh = $curplot
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
 alter @icmc[acmag]=1
 ac dec 40 10k 1g
 let zlive = v(cmc)
+set zrun = $curplot
 alter @csenp[capacitance]=1
 alter @csenn[capacitance]=1
 ac dec 40 10k 1g
-let tcm = v(cmc)/ac5.zlive - 1
+let tcm = v(cmc)/{$zrun}.zlive - 1
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
 meas ac fcm_lh when tcm_db=0
 meas ac phcm_lh find tcm_ph at=fcm_lh
+set cmrun_lh = $curplot
 
 * REF low, P1 low
 alter vref dc=0
@@ -160,26 +202,45 @@ alter @vinjp[acmag]=0.5
 alter @vinjn[acmag]=-0.5
 op
 ac dec 40 10k 1g
-let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
+let tv = -(v(yp)-v(yn))/(v(inp)-v(inn))
+let tv_db = db(tv)
+let tv_ph = 180/pi*cph(tv)
 let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
-meas ac fdm_ll when tdm_db=0
-meas ac phdm_ll find tdm_ph at=fdm_ll
+meas ac fsv_ll when tv_db=0
+meas ac phsv_ll find tv_ph at=fsv_ll
 meas ac fol_ll when aol_db=0
+set vrun_ll = $curplot
 alter @vinjp[acmag]=0
 alter @vinjn[acmag]=0
+alter @iinjp[acmag]=0.5
+alter @iinjn[acmag]=-0.5
+ac dec 40 10k 1g
+let ib = i(vinjp)-i(vinjn)
+let ti = -(1+ib)/ib
+let tv = {$vrun_ll}.tv
+let tdm = (tv*ti-1)/(tv+ti+2)
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+meas ac fdm_ll when tdm_db=0
+meas ac phdm_ll find tdm_ph at=fdm_ll
+meas ac fpc_ll when tdm_ph=-180 fall=1
+meas ac gdm_ll find tdm_db at=fpc_ll
+set irun_ll = $curplot
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
 alter @icmc[acmag]=1
 ac dec 40 10k 1g
 let zlive = v(cmc)
+set zrun = $curplot
 alter @csenp[capacitance]=1
 alter @csenn[capacitance]=1
 ac dec 40 10k 1g
-let tcm = v(cmc)/ac8.zlive - 1
+let tcm = v(cmc)/{$zrun}.zlive - 1
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
 meas ac fcm_ll when tcm_db=0
 meas ac phcm_ll find tcm_ph at=fcm_ll
+set cmrun_ll = $curplot
 
 * REF high, P1 low
 alter vref dc=$supply_level
@@ -191,61 +252,124 @@ alter @vinjp[acmag]=0.5
 alter @vinjn[acmag]=-0.5
 op
 ac dec 40 10k 1g
-let tdm = -(v(yp)-v(yn))/(v(inp)-v(inn))
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
+let tv = -(v(yp)-v(yn))/(v(inp)-v(inn))
+let tv_db = db(tv)
+let tv_ph = 180/pi*cph(tv)
 let aol_db = db((v(op)-v(on))/(v(inp)-v(inn)))
-meas ac fdm_hl when tdm_db=0
-meas ac phdm_hl find tdm_ph at=fdm_hl
+meas ac fsv_hl when tv_db=0
+meas ac phsv_hl find tv_ph at=fsv_hl
 meas ac fol_hl when aol_db=0
+set vrun_hl = $curplot
 alter @vinjp[acmag]=0
 alter @vinjn[acmag]=0
+alter @iinjp[acmag]=0.5
+alter @iinjn[acmag]=-0.5
+ac dec 40 10k 1g
+let ib = i(vinjp)-i(vinjn)
+let ti = -(1+ib)/ib
+let tv = {$vrun_hl}.tv
+let tdm = (tv*ti-1)/(tv+ti+2)
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+meas ac fdm_hl when tdm_db=0
+meas ac phdm_hl find tdm_ph at=fdm_hl
+meas ac fpc_hl when tdm_ph=-180 fall=1
+meas ac gdm_hl find tdm_db at=fpc_hl
+set irun_hl = $curplot
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
 alter @icmc[acmag]=1
 ac dec 40 10k 1g
 let zlive = v(cmc)
+set zrun = $curplot
 alter @csenp[capacitance]=1
 alter @csenn[capacitance]=1
 ac dec 40 10k 1g
-let tcm = v(cmc)/ac11.zlive - 1
+let tcm = v(cmc)/{$zrun}.zlive - 1
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
 meas ac fcm_hl when tcm_db=0
 meas ac phcm_hl find tcm_ph at=fcm_hl
+set cmrun_hl = $curplot
+
+* if takes no {$run} prefix, so each state's figures are first copied into the last plot
+let fol_hh = {$vrun_hh}.fol_hh
+let fol_lh = {$vrun_lh}.fol_lh
+let fol_ll = {$vrun_ll}.fol_ll
+let fol_hl = {$vrun_hl}.fol_hl
+let phsv_hh = {$vrun_hh}.phsv_hh
+let phsv_lh = {$vrun_lh}.phsv_lh
+let phsv_ll = {$vrun_ll}.phsv_ll
+let phsv_hl = {$vrun_hl}.phsv_hl
+let phdm_hh = {$irun_hh}.phdm_hh
+let phdm_lh = {$irun_lh}.phdm_lh
+let phdm_ll = {$irun_ll}.phdm_ll
+let phdm_hl = {$irun_hl}.phdm_hl
+let gdm_hh = {$irun_hh}.gdm_hh
+let gdm_lh = {$irun_lh}.gdm_lh
+let gdm_ll = {$irun_ll}.gdm_ll
+let gdm_hl = {$irun_hl}.gdm_hl
+let phcm_hh = {$cmrun_hh}.phcm_hh
+let phcm_lh = {$cmrun_lh}.phcm_lh
+let phcm_ll = {$cmrun_ll}.phcm_ll
+let phcm_hl = {$cmrun_hl}.phcm_hl
 
 * the worst of the four states
-let fol = ac1.fol_hh
-if ac4.fol_lh < fol
-  let fol = ac4.fol_lh
+let fol = fol_hh
+if fol_lh < fol
+  let fol = fol_lh
 end
-if ac7.fol_ll < fol
-  let fol = ac7.fol_ll
+if fol_ll < fol
+  let fol = fol_ll
 end
-if ac10.fol_hl < fol
-  let fol = ac10.fol_hl
+if fol_hl < fol
+  let fol = fol_hl
 end
-let phdm = ac1.phdm_hh
-if ac4.phdm_lh < phdm
-  let phdm = ac4.phdm_lh
+let phsv = phsv_hh
+if phsv_lh < phsv
+  let phsv = phsv_lh
 end
-if ac7.phdm_ll < phdm
-  let phdm = ac7.phdm_ll
+if phsv_ll < phsv
+  let phsv = phsv_ll
 end
-if ac10.phdm_hl < phdm
-  let phdm = ac10.phdm_hl
+if phsv_hl < phsv
+  let phsv = phsv_hl
 end
-let phcm = ac3.phcm_hh
-if ac6.phcm_lh < phcm
-  let phcm = ac6.phcm_lh
+let phdm = phdm_hh
+if phdm_lh < phdm
+  let phdm = phdm_lh
 end
-if ac9.phcm_ll < phcm
-  let phcm = ac9.phcm_ll
+if phdm_ll < phdm
+  let phdm = phdm_ll
 end
-if ac12.phcm_hl < phcm
-  let phcm = ac12.phcm_hl
+if phdm_hl < phdm
+  let phdm = phdm_hl
+end
+let gdm = gdm_hh
+if gdm_lh > gdm
+  let gdm = gdm_lh
+end
+if gdm_ll > gdm
+  let gdm = gdm_ll
+end
+if gdm_hl > gdm
+  let gdm = gdm_hl
+end
+let phcm = phcm_hh
+if phcm_lh < phcm
+  let phcm = phcm_lh
+end
+if phcm_ll < phcm
+  let phcm = phcm_ll
+end
+if phcm_hl < phcm
+  let phcm = phcm_hl
 end
 let gbw_mhz = fol/1e6
 let pm_deg = 180+phdm
+let single_pm_deg = 180+phsv
+let gm_db = -gdm
 let cm_pm_deg = 180+phcm
-print gbw_mhz pm_deg cm_pm_deg
+print gbw_mhz pm_deg cm_pm_deg single_pm_deg gm_db
 .endc
 .end

@@ -11,7 +11,7 @@ BENCH = ROOT / "benches" / "opamp_loop.sp"
 BREAK = {"xopamp": {"yp": "inp", "yn": "inn", "vdd": "vdda"}}
 # injection sources, loop breaks and the surroundings that the bench adds to the integrator
 BENCH_ONLY = {
-    "vinjp", "vinjn", "vopamp", "lholdp", "lholdn", "icmc", "csenp", "csenn",
+    "vinjp", "vinjn", "iinjp", "iinjn", "vopamp", "lholdp", "lholdn", "icmc", "csenp", "csenn",
     "vsupply", "xbias", "vcmp", "vdrv", "rdrv", "xdrive", "xbridge", "vref", "rref", "vrst", "rrst",
     "vp1", "rp1", "vp2", "rp2", "vrst2", "rrst2", "xint2",
 }
