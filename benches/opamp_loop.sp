@@ -34,7 +34,8 @@ rrst rstsrc rst 200
 vinjp inp yp dc 0 ac 0.5
 vinjn inn yn dc 0 ac -0.5
 
-* current injection at the driving side of the break, live only in its own run
+* current injection at the driving side of the break, live only in its own run; i(vinjp) flows from
+* inp into yp, so the driving side takes the 1 a injected differentially plus i(vinjp)-i(vinjn)
 iinjp 0 yp dc 0 ac 0
 iinjn 0 yn dc 0 ac 0
 
