@@ -17,6 +17,14 @@ LEAVES = ("sirta_bias", "sirta_chopper", "sirta_sfbuf", "sirta_ota", "sirta_opam
 # REF and P1 levels of the four chopper and follower-load states, as in opamp_loop
 STATES = {"hh": ("{vdd}", "{vdd}"), "lh": ("0", "{vdd}"), "ll": ("0", "0"), "hl": ("{vdd}", "0")}
 
+# current injection at the driving side of the break, off until its own run; opamp_loop holds the
+# same two sources
+CURRENT_SOURCES = """
+iinjp 0 yp dc 0 ac 0
+iinjn 0 yn dc 0 ac 0
+"""
+
+
 def injection_runs(tag, sweep=SWEEP):
     """Control lines for one state: a differential voltage injection, then a differential current
     injection, each writing the break's differential voltages and current to its own file."""
