@@ -18,7 +18,7 @@ LEAVES = ("sirta_bias", "sirta_chopper", "sirta_sfbuf", "sirta_ota", "sirta_opam
 STATES = {"hh": ("{vdd}", "{vdd}"), "lh": ("0", "{vdd}"), "ll": ("0", "0"), "hl": ("{vdd}", "0")}
 
 # current injection at the driving side of the break, off until its own run; opamp_loop holds the
-# same two sources
+# same two sources, so only the known-answer test adds these
 CURRENT_SOURCES = """
 iinjp 0 yp dc 0 ac 0
 iinjn 0 yn dc 0 ac 0
