@@ -48,7 +48,7 @@ What it means
 
 The double injection confirms a margin well below opamp_loop's. At ss_cold, 125 C the differential loop has 16.9 deg of phase margin and 4.4 dB of gain margin, against the 56.2 deg that opamp_loop reports. The noise bench's peak of 3.44 near 34.5 MHz at the same point is this loop's own resonance. The peak of 1/(1 + T) (4.23 at 35 MHz) and the ringing (35.3 MHz, Q of 4.0) fall at the same frequency. The noise bench's peak frequencies at the other points (41.5 MHz at tt, 30.5 MHz at ss_cold, -40 C and 48.5 MHz at ff_hot, 125 C) lie within 4 MHz of the peaks in the table. The gain margin agrees with the scratch double injection in the noise deck (0.61, about 4.3 dB). That deck's unity crossing near 23 MHz and its -180 deg crossing near 36.6 MHz differ from the table because its circuit differs from opamp_loop's.
 
-The locked row opamp_pm is judged on opamp_loop, and opamp_loop is not changed here, so the row still reads 56.2 deg and passes at ss_cold, 125 C. That pass does not describe the loop. By this measurement the loop misses the 55 deg limit at every corner and temperature, by 23 to 38 deg. The op-amp's input capacitance against the YP side explains why the single injection reads high. Where the true loop loses its phase has not been traced here. The margin must be recovered in the circuit, because opamp_loop's figure is an artefact of its method.
+opamp_loop itself now takes its phase margin by the same double injection (see the note on its single injection), so the locked row opamp_pm reads these figures and misses the 55 deg limit at every corner and temperature, by 23 to 38 deg. The op-amp's input capacitance against the YP side explains why the single injection reads high. Where the true loop loses its phase has not been traced here. The margin must be recovered in the circuit, because opamp_loop's figure is an artefact of its method.
 
 Bench failure: schematic op-amp in a command bench
 --------------------------------------------------
