@@ -35,7 +35,9 @@ Findings of the first review
      - high
      - GBW aimed at 40 MHz at tt, R_B of res_high_po and a MOS Miller capacitor, which does
        not follow the cap corner, for a spread of 1.31 over the rows' points.
-     - opamp_loop (gbw_mhz, pm_deg) at every corner, -40 and 125 C.
+     - opamp_loop (gbw_mhz, pm_deg) at every corner, -40 and 125 C. GBW holds. The phase margin,
+       now taken by double injection, misses at every point (16.9 to 31.8 deg, signoff/pending,
+       three attempts in signoff/attempts).
    * - R3
      - Reset sets the op-amp input CM to VCM, and a 10 MOhm hold into 34 pF is still moving
        during the 64-cycle benches.
