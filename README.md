@@ -43,7 +43,7 @@ printed by the bench named beside it. The full table is written to build/signoff
 | Figure | Limit | Result (worst, where) | Source | Run |
 |---|---|---|---|---|
 | op-amp GBW, integrator load | at least 25 MHz | 25.7 MHz (ss_cold, -40 °C); 33.0 to 36.0 MHz at tt | extracted op-amp | opamp_loop |
-| op-amp differential phase margin | at least 55° | 56.2° (ss_cold, 125 °C) | extracted op-amp | opamp_loop |
+| op-amp differential phase margin, double injection | at least 55° | 16.9° (ss_cold, 125 °C) to 31.8°: not met | extracted op-amp | opamp_loop |
 | op-amp CMFB phase margin | at least 45° | 84.9° (ss_cold, -40 °C) | extracted op-amp | opamp_loop |
 | OTA differential phase margin | at least 60° | 107.6° (ff_hot, 125 °C) | schematic | ota_loop |
 | OTA CMFB phase margin | at least 45° | 76.2° (ff_hot, -40 °C) | schematic | ota_loop |
@@ -56,11 +56,16 @@ printed by the bench named beside it. The full table is written to build/signoff
 | front-end supply drift, 27 °C | at most 1 °C/V | 0.92 (ss_cold); 0.72 at tt, 0.48 at ff_hot | extracted core | drift |
 | ideal mean on the bridge, -40 and 125 °C | 0.1 to 0.9 | 0.177 (ff_hot, -40 °C) to 0.870 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
 | same, eight mismatch samples a corner | 0.1 to 0.9 | 0.172 to 0.874 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
-| front-end phase, eight mismatch samples | stretch | 3.7 °C (3 sigma) at tt; 3.6 °C at ss_cold and ff_hot outside CI | extracted core | frontend, make mismatch |
 | P1 fall after the last REF fall | at least 120 ns | 124.8 ns | extracted core | conv |
 | logic outputs unknown after reset | 0 | 0 | RTL | ctrl_reset |
 | DRC (Magic, KLayout) and LVS (netgen) of the drawn blocks | clean | clean, each in its own configuration | layout | signoff drc, lvs |
-| model against transistors, temperature error, resolution, logic bench and flow | see the specification | not built yet | | |
+| model's mean against the transistors', 64 cycles | at most 0.04 | 0.016 (ss_cold and ff_hot, one count of 64); 0.00001 at tt | model, extracted core | mod |
+| temperature error after trim, eight mismatch samples | at most 1.5 °C | 0.173 °C (ss_cold); ss_cold sample 2 gives no figure: not met | model, extracted core | trim |
+| temperature error before trim (nominal mapping) | stretch | 58.8 °C at tt, 359.8 °C at ss_cold, 431.5 °C at ff_hot | model, extracted core | trim |
+| resolution, 10 ms, sinc2 | at most 2 mK rms | 3.98 ± 0.20 mK (ss_cold, 125 °C); met only at ff_hot, -40 °C (1.49 mK): not met | estimate from .noise, model | noise |
+| failed checks of the logic bench around the model | 0 | 0 | RTL and model | ctrl_tb |
+| routed logic, DRC and antenna violations | 0 | 0 | OpenROAD, sky130hd | flow |
+| worst slack, slow and fast corners, 5 % derate | at least 0 ns | 0.823 ns (slow), 0.181 ns (fast), hold | OpenROAD, sky130hd | flow |
 
 "Extracted core" means the whole circuit with the bridge, the drive and the op-amp extracted. That CI
 run took 156.0 CPU-minutes and 34.5 minutes of wall time on 8 cores, against the aims of 150
