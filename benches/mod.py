@@ -9,13 +9,15 @@ sys.path.insert(0, str(spicerun.ROOT))
 from model import model  # noqa: E402
 
 TEMPERATURES = {"cold": -40, "hot": 125}
+# a cold transient took 17.3 minutes in CI beside the other benches
+DECK_MINUTES = 75
 CYCLES = 64
 
 
 def measure():
     body = spicerun.deck_body(spicerun.ROOT / "benches" / "conv.sp")
     decks = [spicerun.write_deck(f"mod_{name}", body, temp=temp) for name, temp in TEMPERATURES.items()]
-    results = spicerun.run_all(decks, minutes=60)
+    results = spicerun.run_all(decks, minutes=DECK_MINUTES)
 
     mu = {}
     for (name, temp), deck, (values, failed) in zip(TEMPERATURES.items(), decks, results):
