@@ -72,3 +72,9 @@ drift benches, one in each configuration that holds the supply_drift row, about 
 time, and the front end's eight mismatch samples about 14. The same
 CI took 184.2 CPU-minutes with the op-amp's small couplings in place, and 150.9 once they were
 grounded, before the bridge's mismatch samples ran at ss_cold and ff_hot as well as at tt.
+
+Once the trim, noise and flow benches joined them and opamp_loop took its phase margin by double
+injection, CI took 187.0 CPU-minutes and 42.2 minutes of wall time on 8 cores. The seven
+whole-modulator transients ran 672 to 1038 s each (113 minutes in all) beside the new benches, up
+from 612 to 866 s, and the front end's mismatch samples left CI (make mismatch). A cold mod
+transient took 17.3 minutes there, so mod gives each deck 75 minutes and the bench 150.

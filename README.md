@@ -67,9 +67,12 @@ printed by the bench named beside it. The full table is written to build/signoff
 | routed logic, DRC and antenna violations | 0 | 0 | OpenROAD, sky130hd | flow |
 | worst slack, slow and fast corners, 5 % derate | at least 0 ns | 0.823 ns (slow), 0.181 ns (fast), hold | OpenROAD, sky130hd | flow |
 
-"Extracted core" means the whole circuit with the bridge, the drive and the op-amp extracted. That CI
-run took 156.0 CPU-minutes and 34.5 minutes of wall time on 8 cores, against the aims of 150
-CPU-minutes and 30 minutes.
+"Extracted core" means the whole circuit with the bridge, the drive and the op-amp extracted; the
+model's figures come from the model with parameters from block simulations of the same netlists.
+That CI run took 187.0 CPU-minutes and 42.2 minutes of wall time on 8 cores, against the aims of
+150 CPU-minutes and 30 minutes. The seven whole-modulator transients take about 113 of those
+CPU-minutes and set the wall time (mod runs its two temperatures one after the other, 25 to 29
+minutes a corner beside the other benches).
 
 ## Use
 
