@@ -154,7 +154,7 @@ def chained_nodesets(circuit, state, temp):
         spicerun.run(deck, DECK_MINUTES)
         if transient_start(deck):
             raise spicerun.SimulationError(f"{deck.name}: an operating point fell back to a transient run")
-        names, rows = read_raw(deck.parent / f"chain_{state}_{step}.raw")
+        names, rows = spicerun.read_raw(deck.parent / f"chain_{state}_{step}.raw")
         nodesets = "\n".join(f".nodeset {name}={value:.9g}" for name, value in zip(names, rows[0])
                               if name.startswith("v(") and "#" not in name) + "\n"
     return nodesets
@@ -162,18 +162,6 @@ def chained_nodesets(circuit, state, temp):
 
 def transient_start(deck):
     return "Transient op started" in deck.with_suffix(".log").read_text(errors="replace")
-
-
-def read_raw(path):
-    """Names and rows of a real ascii raw file."""
-    lines = Path(path).read_text().split("\n")
-    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + index].split("\t")[2] for index in range(count)]
-    numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
-    rows = np.array([float(x) for x in numbers]).reshape(points, count + 1)[:, 1:]
-    return names, rows
 
 
 def kit_devices(subckt):
@@ -225,7 +213,7 @@ def second_stage(devices):
 def contributions(path):
     """Frequencies, input-referred total density, each device's input-referred density, and the
     transfer from the input source to the output, from a noise summary."""
-    names, rows = read_raw(path)
+    names, rows = spicerun.read_raw(path)
     index = {name: position for position, name in enumerate(names)}
     for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if needed not in index:

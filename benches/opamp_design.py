@@ -101,20 +101,9 @@ wrdata step.txt v(yp)-v(yn) v(ref) v(rst)
     return spicerun.write_deck("opamp_step", body)
 
 
-def read_raw(path):
-    lines = Path(path).read_text().split("\n")
-    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + index].split("\t")[2] for index in range(count)]
-    numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
-    rows = np.array([float(x) for x in numbers]).reshape(points, count + 1)[:, 1:]
-    return names, rows
-
-
 def opamp_noise(path):
     """Per frequency, the op-amp's output noise power in all and from its second stage alone."""
-    names, rows = read_raw(path)
+    names, rows = spicerun.read_raw(path)
     result = []
     for row in rows:
         total = second = 0.0

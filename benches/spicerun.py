@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Icarus can't step back when ngspice rejects a time step just after a logic event, so the
@@ -75,6 +77,18 @@ def run_all(decks, minutes):
     """Runs the decks one after another, so that the bench never holds more than the one
     ngspice process that signoff scheduled for it, and returns their values in order."""
     return [run(deck, minutes) for deck in decks]
+
+
+def read_raw(path):
+    """Names and rows of a real ascii raw file."""
+    lines = Path(path).read_text().split("\n")
+    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split("\t")[2] for index in range(count)]
+    numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    rows = np.array([float(x) for x in numbers]).reshape(points, count + 1)[:, 1:]
+    return names, rows
 
 
 def need(values, failed, name, deck):
