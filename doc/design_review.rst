@@ -28,8 +28,9 @@ Findings of the first review
      - REF is selected by the bit XOR the chop state, and the decimator takes 1 - mean of
        inverted halves.
      - ctrl_tb (Icarus, with the model) across a 5 ms inversion and across 64-cycle halves at
-       every reference setting; make chop-afe across inversions at transistor level, outside CI;
-       the fault chop_select_plain.
+       every reference setting; every 10 ms conversion of trim and noise crosses one inversion;
+       make chop-afe across inversions at transistor level, outside CI; the fault
+       chop_select_plain.
    * - R2
      - GBW falls below 25 MHz at ss, 125 C when R_B and Cc both follow the RC corner.
      - high
