@@ -6,8 +6,8 @@ RTL := rtl/sirta_ctrl.sv
 
 .PHONY: all rtl rtl-reset rtl-timing ctrl-tb flow chop-afe design crossed mismatch plots test pytest signoff clean
 
-# the whole modulator at tt: bitstream mean over 64 drive cycles and supply power
-all: rtl
+# the whole modulator at tt on the drawn blocks: bitstream mean over 64 drive cycles and supply power
+all: rtl gds
 	signoff sim signoff/sirta.toml conv --corner tt | tee build/conv_tt.log
 	@for figure in mu p_mw; do \
 	  grep -oE "[ ,]$$figure=[^,]+" build/conv_tt.log | tr -d ' ,' | sed 's/=/ = /' | grep . || { echo "conv printed no $$figure"; exit 1; }; \

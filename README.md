@@ -76,8 +76,8 @@ minutes a corner beside the other benches).
 
 ## Use
 
-The main job builds the control logic from source, runs the whole modulator at tt and prints its
-bitstream mean and supply power:
+The main job builds the control logic from source, draws and extracts the bridge, the drive and the
+op-amp, runs the whole modulator at tt and prints its bitstream mean and supply power:
 
     make
 
