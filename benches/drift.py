@@ -31,8 +31,6 @@ VIRTUAL_GROUND = 0.5
 # after each CLK edge that moves DRV or REF in a measured cycle
 EDGE_STEP = 20e-12
 EDGE_WINDOW = (0.2e-9, 2.0e-9)
-RON_SUPPLY = 1.6
-RON_CURRENT = 100e-6
 DECK_MINUTES = 20
 
 LEAVES = ("sirta_bias", "sirta_retime", "sirta_drive", "sirta_bridge", "sirta_chopper", "sirta_opamp",
@@ -213,36 +211,6 @@ echo "switch_pmos_vth_v = $&pmos"
     return spicerun.write_deck("switch_level", body, temp=TEMPERATURE)
 
 
-def drive_resistance_deck(includes):
-    """Output resistance of both drive inverters, both devices, at 1.6 V from -40 to 125 C."""
-    body = f"""
-{includes}
-vsupply vdd 0 {{vdd}}
-vhigh high 0 {{vdd}}
-xhigh vdd 0 high dph dnh sirta_drive
-xlow vdd 0 0 dpl dnl sirta_drive
-xhighidle vdd 0 high dph0 dnh0 sirta_drive
-xlowidle vdd 0 0 dpl0 dnl0 sirta_drive
-ipullh dph 0 {RON_CURRENT}
-ipushh 0 dnh {RON_CURRENT}
-ipushl 0 dpl {RON_CURRENT}
-ipulll dnl 0 {RON_CURRENT}
-.control
-* each output against an unloaded twin, so that the off device's leakage when hot does not count
-dc temp -40 125 5
-let dp_pmos = vecmax(v(dph0) - v(dph))/{RON_CURRENT}
-let dn_pmos = vecmax(v(dnl0) - v(dnl))/{RON_CURRENT}
-let dp_nmos = vecmax(v(dpl) - v(dpl0))/{RON_CURRENT}
-let dn_nmos = vecmax(v(dnh) - v(dnh0))/{RON_CURRENT}
-echo "ron_dp_pmos_ohm = $&dp_pmos"
-echo "ron_dn_pmos_ohm = $&dn_pmos"
-echo "ron_dp_nmos_ohm = $&dp_nmos"
-echo "ron_dn_nmos_ohm = $&dn_nmos"
-.endc
-"""
-    return spicerun.write_deck("drive_ron", body, vdd=RON_SUPPLY)
-
-
 def front_end_phase(path, vdd, free, level):
     """Phase of the differential bridge current against the demodulator, and the DRV-to-REF skews.
 
@@ -277,11 +245,10 @@ def slope_ps_per_v(values):
 def measure():
     includes = leaf_includes()
     level_deck = switch_level_deck(includes)
-    ron_deck = drive_resistance_deck(includes)
     fronts = [front_end_deck(f"drift_{vdd:.1f}v", vdd, includes) for vdd in SUPPLIES]
     bridge = includes + "\n" + spicerun.deck_body(spicerun.ROOT / "benches" / "bridge_phase.sp")
     sensitivity_decks = [spicerun.write_deck(f"bridge_{temp}c", bridge, temp=temp) for temp in SENSITIVITY_TEMPERATURES]
-    decks = [level_deck, ron_deck] + [deck for deck, _ in fronts] + sensitivity_decks
+    decks = [level_deck] + [deck for deck, _ in fronts] + sensitivity_decks
     results = dict(zip(decks, spicerun.run_all(decks, minutes=DECK_MINUTES)))
 
     level = spicerun.need(*results[level_deck], "switch_level_v", level_deck.name)
@@ -307,9 +274,6 @@ def measure():
     print(f"switch_skew_1v6_ns = {switch_skews[1.6] * 1e9:.4f}")
     print(f"switch_skew_2v0_ns = {switch_skews[2.0] * 1e9:.4f}")
     print(f"switch_skew_slope_ps_per_v = {slope_ps_per_v(switch_skews):.3f}")
-    resistances = [spicerun.need(*results[ron_deck], f"ron_{side}_{device}_ohm", ron_deck.name)
-                   for side in ("dp", "dn") for device in ("pmos", "nmos")]
-    print(f"drive_ron_ohm = {max(resistances):.3f}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,10 @@ below came with a failing case, and the plan was fixed before the circuits were 
 second reading of the plan and the specification found four more cases (S1 to S4), which were
 checked against the circuits as built. The first transistor-level cut was then reviewed from its
 netlists, benches and a clean-clone CI run (R13 to R17), and the change of R13 by one more reader
-(R18 to R23). The tables name the test or run that covers each finding today. A finding whose
-part is not built yet says so.
+(R18 to R23). The first release was reviewed from its CI run, its main job on a fresh clone and
+copies of its benches (R24 to R29), and that review by one more reader (R30 to R33). The tables
+name the test or run that covers each finding today. A finding whose part is not built yet says
+so.
 
 Findings of the first review
 ----------------------------
@@ -97,8 +99,8 @@ Findings of the first review
      - Identical retime flops and buffers, and one driver chain copied into sirta_drive and
        sirta_chopper with matched loads.
      - drift (c_per_v, and the DRV-to-REF skew at 1.6 and 2.0 V where the gates cross VDD/2 and
-       where the demodulator's switches change state) at every corner, in signoff/sirta.toml and
-       on the extracted drive in signoff/sirta_drive.toml.
+       where the demodulator's switches change state) at every corner in signoff/sirta.toml, on
+       the extracted drive.
    * - R12
      - CI took 44 to 74 minutes.
      - medium
@@ -182,7 +184,7 @@ Findings on the first transistor-level cut
        drawn drive's wiring as dummies; the skew is also taken at the switches' level (0.5 V
        plus the NMOS threshold, both edges, window middles).
      - drift prints switch_skew_slope_ps_per_v at every corner, in the whole-modulator
-       configuration with the drawn op-amp's clock wiring copied on DRV, and in the drive's own.
+       configuration with the drawn op-amp's clock wiring copied on DRV.
    * - R15
      - opamp_loop rebuilds sirta_int1 and could pass on an integrator that no longer exists.
      - medium
@@ -244,3 +246,75 @@ Findings on the first transistor-level cut
      - bridge_phase prints the capacitance per resistor from the schematic estimate and the
        extraction side by side, and its rows bridge_mu_ideal and mu_range hold on the extracted
        bridge at every corner.
+
+Findings on the first release
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The op-amp's output pole and the lag of the output chopper, the cascode node and the
+       nulling resistor sit at the loop's unity gain, 16.9 deg at ss_cold, 125 C.
+     - high
+     - Not built yet. The op-amp must be redrawn with its output pole at least three times the
+       loop's unity gain.
+     - opamp_loop (double injection) at every corner, -40 and 125 C, which misses
+       (signoff/pending). opamp_design does not print the output pole or the other lag yet.
+   * - R25
+     - The input pair is 1.93 of the 2.08 pF at the virtual ground, which loads the op-amp
+       through C_int and folds its noise.
+     - high
+     - Not built yet. C_vg at most 0.5 pF a side.
+     - opamp_loop and noise at every corner. opamp_design does not print C_vg yet.
+   * - R26
+     - The op-amp and the demodulator's switches fold 681 and 106 fA/rtHz against the bridge's
+       326 at ss_cold, 125 C.
+     - high
+     - Not built yet. At most 110 fA/rtHz folded from both groups at every point.
+     - noise prints each group's folded share at every corner, -40 and 125 C; resolution misses
+       (signoff/pending).
+   * - R27
+     - The demodulator's on-resistance is 656 ohm at ss_cold, 125 C, 1.36 ns with C_vg.
+     - medium
+     - Not built yet. On-resistance times C_vg at most 0.3 ns.
+     - Nothing yet. opamp_design prints the internal chopper's on-resistance only.
+   * - R28
+     - CI took 170 CPU-minutes, drift ran twice and the transients ran without KLU.
+     - high
+     - The drive's configuration holds drive_ron alone, and drift runs once, in
+       signoff/sirta.toml. KLU is not in the transients yet.
+     - drive_ron in signoff/sirta_drive.toml at every corner, -40 and 125 C; CI's CPU and wall
+       time in each issue's note.
+   * - R29
+     - ``make`` on a fresh clone stopped on the missing extraction.
+     - medium
+     - The default target depends on ``gds``. Benches on the model say "run make model".
+     - The README's two commands, each on a fresh clone with an empty HOME (the issue's note).
+   * - R30
+     - A pair small enough for 0.5 pF loses A1 and headroom.
+     - high
+     - Not built yet (with R24 and R25).
+     - opamp_design prints A1 at every corner.
+   * - R31
+     - With 200 conversions the resolution row at ss_cold, 125 C is decided by the seed set.
+     - high
+     - Not built yet. noise still takes 200 conversions and does not compare the rms with the
+       deterministic estimate.
+     - noise prints res_mk, res_mk_uncertainty and res_det_mk at every corner, -40 and 125 C.
+   * - R32
+     - The output stage needs 1.17 to 1.37 mS, which breaks the op-amp's 250 uA line.
+     - medium
+     - Not built yet (with R24).
+     - conv (p_mw) at tt.
+   * - R33
+     - The CI report's parts did not add up to its total.
+     - medium
+     - Each issue's note gives the CPU time of every bench, read from the run folders.
+     - The issue's note.
