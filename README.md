@@ -36,7 +36,7 @@ limits, and every open item is listed in [signoff/pending](signoff/pending).
 Figures at the specification's corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, RC high)
 and ff_hot (ff, 2.0 V, 125 °C, RC low). Block rows are taken at -40 and 125 °C of each corner. The
 bridge, the drive and the op-amp are simulated from their extracted layouts and every other block
-from its schematic. Every figure comes from one `make test` on a clean clone (CI, 2026-12-20), which
+from its schematic. Every figure comes from one `make test` on a clean clone (CI, 2026-12-21), which
 runs `signoff run` on signoff/sirta.toml and on the three drawn blocks' own configurations, and was
 printed by the bench named beside it. The full table is written to build/signoff/sirta/spec/table.md.
 
@@ -54,6 +54,7 @@ printed by the bench named beside it. The full table is written to build/signoff
 | rise of the mean from -40 to 125 °C | at least 0.05 | 0.125 (ss_cold) | extracted core | mod |
 | supply power, 1.8 V, 27 °C, tt | at most 0.8 mW | 0.573 mW | extracted core | conv |
 | front-end supply drift, 27 °C | at most 1 °C/V | 0.92 (ss_cold); 0.72 at tt, 0.48 at ff_hot | extracted core | drift |
+| drive output resistance, four output devices | at most 25 Ω | 19.6 Ω (ss_cold, 125 °C) | extracted drive | drive_ron |
 | ideal mean on the bridge, -40 and 125 °C | 0.1 to 0.9 | 0.177 (ff_hot, -40 °C) to 0.870 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
 | same, eight mismatch samples a corner | 0.1 to 0.9 | 0.172 to 0.874 (ss_cold, 125 °C) | extracted bridge | bridge_phase |
 | P1 fall after the last REF fall | at least 120 ns | 124.8 ns | extracted core | conv |
@@ -69,10 +70,10 @@ printed by the bench named beside it. The full table is written to build/signoff
 
 "Extracted core" means the whole circuit with the bridge, the drive and the op-amp extracted; the
 model's figures come from the model with parameters from block simulations of the same netlists.
-That CI run took 187.0 CPU-minutes and 42.2 minutes of wall time on 8 cores, against the aims of
-150 CPU-minutes and 30 minutes. The seven whole-modulator transients take about 113 of those
-CPU-minutes and set the wall time (mod runs its two temperatures one after the other, 25 to 29
-minutes a corner beside the other benches).
+That CI run took 197.2 CPU-minutes and 43.2 minutes of wall time on 8 cores, against the aims of
+120 CPU-minutes and 30 minutes. The seven whole-modulator transients take 118 of those
+CPU-minutes and set the wall time. Each takes 15.4 to 19.5 CPU-minutes, over the aim of 15 for a
+single simulation, and mod runs its two temperatures one after the other.
 
 ## Use
 
