@@ -9,8 +9,8 @@ sys.path.insert(0, str(spicerun.ROOT))
 from model import model  # noqa: E402
 
 TEMPERATURES = {"cold": -40, "hot": 125}
-# a cold transient took 17.3 minutes in CI beside the other benches
-DECK_MINUTES = 75
+# a cold transient took 19.5 minutes in CI beside the other benches
+DECK_MINUTES = 80
 CYCLES = 64
 
 

@@ -77,4 +77,9 @@ Once the trim, noise and flow benches joined them and opamp_loop took its phase 
 injection, CI took 187.0 CPU-minutes and 42.2 minutes of wall time on 8 cores. The seven
 whole-modulator transients ran 672 to 1038 s each (113 minutes in all) beside the new benches, up
 from 612 to 866 s, and the front end's mismatch samples left CI (make mismatch). A cold mod
-transient took 17.3 minutes there, so mod gives each deck 75 minutes and the bench 150.
+transient took 17.3 minutes there, so mod gave each deck 75 minutes and the bench 150.
+
+In the CI run of 2026-12-21 (197.2 CPU-minutes, 43.2 minutes of wall time) the mod transients took
+15.4 to 19.5 minutes each (ngspice's elapsed time), a corner of mod up to 37.3 minutes and conv
+17.2 minutes with its edge script. mod now gives each deck 80 minutes and the bench 160, and conv
+allows 70.
